@@ -1,0 +1,49 @@
+# Narsen build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := function hold loop startup idle trim
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
+
+.PHONY: all deps gmid tt unit signoff pending test crossings clean
+
+all: gmid
+
+gmid: build/gmid/sg13_hv_nmos.csv
+
+build/gmid/sg13_hv_nmos.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py build/gmid
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Run every bench of the whole circuit at the typical corner
+tt: deps all
+	@for bench in $(BENCHES); do signoff sim signoff/narsen.toml $$bench --corner tt --samples 0 || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# Print the pending list whatever the verdict
+test: all unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
+# Run each block bench once at the crossings of the ranges
+crossings:
+	@mkdir -p build/crossings; for deck in $(BLOCK_BENCHES); do for corner in $(CROSSINGS); do \
+	  folder=build/crossings/$$(basename $$deck .sp).$$corner; \
+	  echo "== $$deck at $$corner"; \
+	  $(PYTHON) tools/runblock.py $$deck --corner $$corner --folder $$folder > $$folder.out 2>&1 \
+	    || echo "FAILED: $$deck at $$corner"; \
+	  grep -E '^[a-z_0-9]+ = ' $$folder.out || echo "NO FIGURES: $$deck at $$corner"; done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* Narsen top cell
+
+* Core with its loop-break pairs as ports
+* The loop bench opens FB/FBA and RSTR/RFB; the top cell ties each pair.
+.subckt narsen_core VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB FBA RSTR RFB
+Xiref VDD VSS VREF PBIAS RSTR RFB narsen_iref
+Xea VDD VSS VREF SENSE FB FBA EAO CTRL PBIAS narsen_ea
+Xout VDD VSS EAO SNS CTRL PBIAS narsen_out
+Xcmp VDD VSS SNS CTRL I1 I2 OVP PBIAS narsen_cmp
+Xtrim VDD VSS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I1 I2 narsen_trim
+
+* Estimated wire loads between the leaves
+* PBIAS runs to every leaf, so it gets the longest route.
+Cw_pbias PBIAS VSS 40f
+Cw_eao EAO VSS 10f
+Cw_sns SNS VSS 20f
+Cw_ctrl CTRL VSS 30f
+Cw_i1 I1 VSS 15f
+Cw_i2 I2 VSS 15f
+Cw_fb FB VSS 10f
+Cw_rstr RSTR VSS 5f
+Cw_ovp OVP VSS 10f
+.ends narsen_core
+
+* Monitor as the chip sees it
+.subckt narsen VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+Xcore VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB FB RSTR RSTR narsen_core
+.ends narsen

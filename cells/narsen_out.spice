@@ -1,0 +1,52 @@
+* Narsen output stage
+
+.subckt narsen_out VDD VSS EAO SNS CTRL PBIAS
+
+* Second stage
+XM5 gate EAO VSS VSS sg13_hv_nmos w=3u l=1u  $ gm/ID 15 at 1.5 uA, sets the second pole
+XM6A gate PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA of the 1.5 uA load
+XM6B gate PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
+XM6C gate PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
+
+* Miller capacitor with its zero resistor
+XRZ gate CZ VSS rppd w=1u l=233.3u  $ 60 kOhm, moves the zero into the left half-plane
+XCC CZ EAO cap_cmim w=12.3u l=12.3u  $ 227 fF, GBW 14 MHz with the 20 uS input pair
+
+* Follower
+XMF SNS gate CTRL VSS sg13_hv_nmos w=24u l=1u  $ gm/ID 22 at 4 uA, stays in weak inversion down to 0.7 uA
+
+* Clamp reference
+* Take 0.45 V from a PBIAS unit across fifteen R1 units, so the level tracks the rppd corner.
+XMR VCL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA into the string
+XRC1 VCL VC1 VSS rppd w=1u l=233.3u  $ R1 unit, fifteen give 0.45 V
+XRC2 VC1 VC2 VSS rppd w=1u l=233.3u
+XRC3 VC2 VC3 VSS rppd w=1u l=233.3u
+XRC4 VC3 VC4 VSS rppd w=1u l=233.3u
+XRC5 VC4 VC5 VSS rppd w=1u l=233.3u
+XRC6 VC5 VC6 VSS rppd w=1u l=233.3u
+XRC7 VC6 VC7 VSS rppd w=1u l=233.3u
+XRC8 VC7 VC8 VSS rppd w=1u l=233.3u
+XRC9 VC8 VC9 VSS rppd w=1u l=233.3u
+XRC10 VC9 VC10 VSS rppd w=1u l=233.3u
+XRC11 VC10 VC11 VSS rppd w=1u l=233.3u
+XRC12 VC11 VC12 VSS rppd w=1u l=233.3u
+XRC13 VC12 VC13 VSS rppd w=1u l=233.3u
+XRC14 VC13 VC14 VSS rppd w=1u l=233.3u
+XRC15 VC14 VSS VSS rppd w=1u l=233.3u
+
+* Clamp comparator
+* Only the excess of the CTRL side over the reference side reaches the sink, so the clamp draws nothing above its level.
+XMCT CTAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA tail
+XMCA K CTRL CTAIL CTAIL sg13_hv_pmos w=6u l=1u  $ gm/ID 20 at 0.25 uA, sharp turn-on
+XMCB KB VCL CTAIL CTAIL sg13_hv_pmos w=6u l=1u  $ matches XMCA
+XMKB KB KB VSS VSS sg13_hv_nmos w=0.5u l=1u  $ gm/ID 15 at 0.25 uA
+XMKM K KB VSS VSS sg13_hv_nmos w=0.5u l=1u  $ subtracts the reference side
+XMKD K K VSS VSS sg13_hv_nmos w=0.5u l=1u  $ takes the excess only
+XMS EAO K VSS VSS sg13_hv_nmos w=3u l=1u  $ six times the excess, beats the 2 uA amplifier output
+
+* Estimated wire loads
+Cw_gate gate VSS 5f
+Cw_cz CZ VSS 3f
+Cw_vcl VCL VSS 10f
+Cw_k K VSS 3f
+.ends narsen_out

@@ -1,0 +1,1 @@
+"""Narsen measurement, trim and model code"""

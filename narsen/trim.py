@@ -1,0 +1,164 @@
+"""Production trim of the trip point"""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .search import find_trip
+from .spice import MIDSCALE, Bench, SimulationError, TimestepError, nominal_header
+
+TARGET_MV = 120.0
+LSB_MV = TARGET_MV / 40
+EXPECTED_SHIFT_MV = 12.0
+STEP_AT = 200e-9
+EDGE = 10e-9
+STEP_RUN = 2.5e-6
+RAMP_RATE = 0.5e-6 / 1e-3
+FAST = 20e-6
+RELEASE_MAX_STEPS = (100e-9, 70e-9, 50e-9, 35e-9)
+ISUM_NOMINAL = 2.0e-6
+
+
+def log(text):
+    print(f"trim: {text}", flush=True)
+
+
+def code_for(midscale_trip_mv):
+    """Code whose DAC factor (24 + code)/40 brings the midscale trip to the target."""
+    code = round(40 * TARGET_MV / midscale_trip_mv - 24)
+    return int(min(31, max(0, code)))
+
+
+def step_sources(step_mv, vdd):
+    height = step_mv / 1000
+    return (f"Vdd vdd 0 {vdd}\n"
+            f"Vstep sense rail PWL(0 0 {STEP_AT} 0 {STEP_AT + EDGE} {height})\n")
+
+
+def check_regulation(vectors, vdd):
+    rail, ovp = vectors["v(rail)"], vectors["v(ovp)"]
+    if abs(rail[0] - 1.2) > 0.05 or ovp[0] > vdd / 2:
+        raise SimulationError(f"operating point out of regulation: rail {rail[0]:.3f} V, "
+                              f"OVP {ovp[0]:.2f} V")
+
+
+def step_run(bench, code, step_mv, vdd):
+    text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code,
+                      step_sources(step_mv, vdd), f"tran 1n {STEP_AT + STEP_RUN}",
+                      "v(ovp) v(rail)")
+    vectors = bench.run(f"step_{step_mv:.2f}mV", text)
+    check_regulation(vectors, vdd)
+    return vectors
+
+
+def ovp_edges(vectors, vdd):
+    return measure.count_edges(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
+
+
+def trips(bench, code, step_mv, vdd):
+    tripped = ovp_edges(step_run(bench, code, step_mv, vdd), vdd) > 0
+    log(f"code {code}, step {step_mv:.2f} mV: {'trips' if tripped else 'no trip'}")
+    return tripped
+
+
+def delay_ns(bench, code, vdd):
+    vectors = step_run(bench, code, 200.0, vdd)
+    edge = measure.first_crossing(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
+    if edge is None:
+        log("200 mV step: OVP did not rise within the run")
+        return STEP_RUN * 1e9
+    return (edge - STEP_AT - EDGE / 2) * 1e9
+
+
+def triangle_table(code):
+    """Current triangle into CTRL, slow only where it crosses the thresholds."""
+    nominal = ISUM_NOMINAL * (24 + code) / 40
+    points = [(0.0, 0.0)]
+
+    def go(level, rate=None):
+        t, i = points[-1]
+        span = FAST if rate is None else abs(level - i) / rate
+        points.append((t + span, level))
+
+    go(0.80 * nominal)
+    go(1.20 * nominal, RAMP_RATE)
+    go(0.36 * nominal)
+    go(0.14 * nominal, RAMP_RATE)
+    go(0.0)
+    return np.array(points)
+
+
+def release(bench, code, vdd):
+    table = triangle_table(code)
+    pwl = " ".join(f"{t:.9g} {i:.9g}" for t, i in table)
+    # Allow 50 iterations a step. A gmin of 10 pS leaks 30 pA at most.
+    sources = (f"Vdd vdd 0 {vdd}\nVstep sense rail 0\nIinject 0 ctrl PWL({pwl})\n"
+               ".option itl4=50 gmin=1e-11\n")
+
+    # Repeat with a shorter step where ngspice stops
+    # The comparator's snap stops ngspice with a timestep too small at some corners, and which
+    # ones moves with any change of the deck.
+    for attempt, step in enumerate(RELEASE_MAX_STEPS):
+        text = bench.deck(f"narsen release triangle code {code}", code, sources,
+                          f"tran {step:.3g} {table[-1, 0]:.9g} 0 {step:.3g}", "v(ovp) v(rail)")
+        try:
+            vectors = bench.run("release", text, timeout=900)
+            break
+        except TimestepError:
+            if attempt == len(RELEASE_MAX_STEPS) - 1:
+                raise
+            log(f"release triangle: timestep too small at a {step * 1e9:.0f} ns step, repeating")
+    check_regulation(vectors, vdd)
+    current = np.interp(vectors["time"], table[:, 0], table[:, 1])
+    ratio, rise, fall = measure.release_ratio(vectors["time"], current, vectors["v(ovp)"], vdd / 2)
+    log(f"release triangle: rises at {rise * 1e6:.3f} uA, falls at {fall * 1e6:.3f} uA")
+    return ratio
+
+
+def main():
+    start = time.time()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    nominal = Bench(folder / "nominal", nominal_header(header), netlist)
+    corner = Bench(folder / "corner", header, netlist)
+
+    # Search at midscale, 27 C and 3.3 V
+    log("searching the trip at midscale, 27 C, 3.3 V")
+    untrimmed, _ = find_trip(lambda s: trips(nominal, MIDSCALE, s, 3.3),
+                             TARGET_MV + EXPECTED_SHIFT_MV)
+    code = code_for(untrimmed)
+    log(f"untrimmed trip {untrimmed:.2f} mV, code {code}")
+
+    # Check the programmed code one step either side
+    low = trips(nominal, code, TARGET_MV - LSB_MV, 3.3)
+    high = trips(nominal, code, TARGET_MV + LSB_MV, 3.3)
+    checked = (not low) and high
+    log(f"programmed code {code} {'holds' if checked else 'misses'} the target within one step")
+
+    # Hold the code at the corner
+    log("searching the trip at the corner with the code held")
+    trip, _ = find_trip(lambda s: trips(corner, code, s, vdd), TARGET_MV)
+    delay = delay_ns(corner, code, vdd)
+    edges = ovp_edges(step_run(corner, code, 60.0, vdd), vdd)
+    ratio = release(corner, code, vdd)
+    transients = nominal.count + corner.count
+    log(f"{transients} transients in {time.time() - start:.0f} s")
+
+    print(f"untrimmed_mv = {untrimmed:.3f}")
+    print(f"code = {code}")
+    print(f"code_check = {int(checked)}")
+    print(f"trip_mv = {trip:.3f}")
+    print(f"delay_ns = {delay:.1f}")
+    print(f"trips_60mv = {edges}")
+    print(f"release_ratio = {ratio:.4f}")
+    print(f"transients = {transients}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
