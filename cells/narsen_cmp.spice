@@ -3,19 +3,19 @@
 .subckt narsen_cmp VDD VSS SNS CTRL I1 I2 OVP PBIAS
 
 * Sense diode and its copy
-XM7A SNS SNS VDD VDD sg13_hv_pmos w=5u l=5u  $ gm/ID 4 at 3 uA, 50 um2 with XM7B for the release-ratio match
-XM7B SNS SNS VDD VDD sg13_hv_pmos w=5u l=5u  $ second instance, its own mismatch draw
-XM8A MID SNS VDD VDD sg13_hv_pmos w=5u l=5u  $ copies XM7A 1:1
-XM8B MID SNS VDD VDD sg13_hv_pmos w=5u l=5u  $ copies XM7B 1:1
-XM8C TRIP PCAS MID VDD sg13_hv_pmos w=4u l=1u  $ cascode, holds MID near VDD minus XM7's VSG at the trip
+XM7A SNS SNS VDD VDD sg13_hv_pmos w=7u l=7u  $ gm/ID 5 at 2 uA, long for matching, 98 um2 with XM7B
+XM7B SNS SNS VDD VDD sg13_hv_pmos w=7u l=7u  $ second instance, its own mismatch draw
+XM8A MID SNS VDD VDD sg13_hv_pmos w=7u l=7u  $ copies XM7A 1:1
+XM8B MID SNS VDD VDD sg13_hv_pmos w=7u l=7u  $ copies XM7B 1:1
+XM8C TRIP PCAS MID VDD sg13_hv_pmos w=4u l=1u  $ gm/ID 7, holds MID within 10 mV of SNS at the trip
 
 * Sink and replica
-XM10A SINK NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ gm/ID 4 at 2 uA, 52 um2 with XM10B
-XM10B SINK NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ second instance, its own mismatch draw
-XM10C CTRL NCAS SINK VSS sg13_hv_nmos w=6u l=1u  $ gm/ID 13, keeps the sink drain fixed over the CTRL range
-XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ replica of XM10A
-XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ replica of XM10B
-XM11C TRIP NCAS REPLICA VSS sg13_hv_nmos w=6u l=1u  $ matches XM10C, so both sinks see one drain voltage
+* Put the sink straight on CTRL, because a cascode below CTRL's floor leaves no headroom for both devices.
+XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ gm/ID 8 at 2 uA, 832 um2 with XM10B, long for a flat current over CTRL
+XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ second instance, its own mismatch draw
+XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ replica of XM10A
+XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ replica of XM10B
+XM11C TRIP NCAS REPLICA VSS sg13_hv_nmos w=6u l=1u  $ gm/ID 14, holds REPLICA at NREF
 
 * Reference legs
 XM9 I2 FLAG SNS VDD sg13_hv_pmos w=1u l=0.5u  $ I2 switch, on while OVP is low
@@ -31,22 +31,21 @@ XIP3 OVP FLAGB VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * Sink gate line
 XPB1 NGATE PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
-XNBC NGATE NCAS NBOT VSS sg13_hv_nmos w=0.75u l=1u  $ current density of XM10C
-XNB NBOT NGATE VSS VSS sg13_hv_nmos w=0.65u l=10u  $ one eighth of the sink, 0.5 uA for 4 uA
+XNB NGATE NGATE VSS VSS sg13_hv_nmos w=5.2u l=20u  $ one eighth of the sink, 0.5 uA for 4 uA
 
-* nMOS cascode bias
+* Replica drain level
 XPB2 NCAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
-XNCB NCAS NCAS VSS VSS sg13_hv_nmos w=0.5u l=8u  $ gm/ID 4.6, one VGS plus the sink's drain voltage
+XNCB NCAS NCAS NREF VSS sg13_hv_nmos w=0.75u l=1u  $ density of XM11C, so REPLICA sits at NREF
+XNRF NREF NREF VSS VSS sg13_hv_nmos w=2u l=10u  $ about 0.8 V, leaves XM11C room under TRIP at the trip
 
 * pMOS cascode bias
-XPR1 PREP PREP VDD VDD sg13_hv_pmos w=1.25u l=5u  $ density of XM7 at 6 uA, one VSG down
-XPR2 PCAS PCAS PREP VDD sg13_hv_pmos w=0.5u l=1u  $ VSG of XM8C plus margin
-XNSC PCAS NCAS SBOT VSS sg13_hv_nmos w=0.75u l=1u  $ cascoded 0.5 uA pull-down
-XNS SBOT NGATE VSS VSS sg13_hv_nmos w=0.65u l=10u  $ one eighth of the sink
+XPR1 PREP PREP VDD VDD sg13_hv_pmos w=5u l=20u  $ density of XM7 at 4 uA, one VSG down
+XPR2 PCAS PCAS PREP VDD sg13_hv_pmos w=2u l=4u  $ density of XM8C
+XNS PCAS NGATE VSS VSS sg13_hv_nmos w=5.2u l=20u  $ one eighth of the sink
 
 * Estimated wire loads
 Cw_trip TRIP VSS 5f
 Cw_mid MID VSS 5f
-Cw_ngate NGATE VSS 10f
+Cw_ngate NGATE VSS 20f
 Cw_ncas NCAS VSS 10f
 .ends narsen_cmp

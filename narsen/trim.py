@@ -91,21 +91,57 @@ def triangle_table(code):
     return np.array(points)
 
 
-def release(bench, code, vdd):
+# Devices whose saturation margin is printed at the rising threshold
+MARGIN_DEVICES = (("xm10a", "nmos"), ("xm11a", "nmos"), ("xm11c", "nmos"), ("xm7a", "pmos"),
+                  ("xm8a", "pmos"), ("xm8c", "pmos"))
+
+
+def quantity(device, kind, name):
+    return f"@n.xdut.xcore.xcmp.{device}.nsg13_hv_{kind}[{name}]"
+
+
+def with_power(text, power):
+    """Deck with parameters added to the bench power stage."""
+    if not power:
+        return text
+    return text.replace("power_stage\n", f"power_stage {power}\n", 1)
+
+
+def device_vector(vectors, name):
+    # ngspice writes a saved device quantity as v(@n...), so accept both names.
+    return vectors[name] if name in vectors else vectors[f"v({name})"]
+
+
+def margins_at(vectors, when):
+    """VDS less vdss of each margin device at a time, in volts."""
+    time = vectors["time"]
+    result = {}
+    for device, kind in MARGIN_DEVICES:
+        vds = np.interp(when, time, device_vector(vectors, quantity(device, kind, "vds")))
+        vdss = np.interp(when, time, device_vector(vectors, quantity(device, kind, "vdss")))
+        result[device] = abs(vds) - abs(vdss)
+    return result
+
+
+def release(bench, code, vdd, power="", name="release"):
+    """Release ratio, both thresholds and the margins at the rising one."""
     table = triangle_table(code)
     pwl = " ".join(f"{t:.9g} {i:.9g}" for t, i in table)
     # Allow 50 iterations a step. A gmin of 10 pS leaks 30 pA at most.
     sources = (f"Vdd vdd 0 {vdd}\nVstep sense rail 0\nIinject 0 ctrl PWL({pwl})\n"
                ".option itl4=50 gmin=1e-11\n")
+    device_saves = " ".join(quantity(device, kind, name)
+                            for device, kind in MARGIN_DEVICES for name in ("vds", "vdss"))
+    saves = f"v(ovp) v(rail) v(ctrl) {device_saves}"
 
     # Repeat with a shorter step where ngspice stops
     # The comparator's snap stops ngspice with a timestep too small at some corners, and which
     # ones moves with any change of the deck.
     for attempt, step in enumerate(RELEASE_MAX_STEPS):
-        text = bench.deck(f"narsen release triangle code {code}", code, sources,
-                          f"tran {step:.3g} {table[-1, 0]:.9g} 0 {step:.3g}", "v(ovp) v(rail)")
+        analysis = f"save {saves}\ntran {step:.3g} {table[-1, 0]:.9g} 0 {step:.3g}"
+        text = bench.deck(f"narsen release triangle code {code}", code, sources, analysis, saves)
         try:
-            vectors = bench.run("release", text, timeout=900)
+            vectors = bench.run(name, with_power(text, power), timeout=900)
             break
         except TimestepError:
             if attempt == len(RELEASE_MAX_STEPS) - 1:
@@ -114,8 +150,12 @@ def release(bench, code, vdd):
     check_regulation(vectors, vdd)
     current = np.interp(vectors["time"], table[:, 0], table[:, 1])
     ratio, rise, fall = measure.release_ratio(vectors["time"], current, vectors["v(ovp)"], vdd / 2)
-    log(f"release triangle: rises at {rise * 1e6:.3f} uA, falls at {fall * 1e6:.3f} uA")
-    return ratio
+    when = measure.first_crossing(vectors["time"], vectors["v(ovp)"], vdd / 2, +1)
+    margins = margins_at(vectors, when)
+    ctrl = float(np.interp(when, vectors["time"], vectors["v(ctrl)"]))
+    log(f"release triangle: rises at {rise * 1e6:.4f} uA, falls at {fall * 1e6:.4f} uA, "
+        f"CTRL {ctrl:.3f} V")
+    return {"ratio": ratio, "rise": rise, "fall": fall, "ctrl": ctrl, "margins": margins}
 
 
 def main():
@@ -145,7 +185,7 @@ def main():
     trip, _ = find_trip(lambda s: trips(corner, code, s, vdd), TARGET_MV)
     delay = delay_ns(corner, code, vdd)
     edges = ovp_edges(step_run(corner, code, 60.0, vdd), vdd)
-    ratio = release(corner, code, vdd)
+    triangle = release(corner, code, vdd)
     transients = nominal.count + corner.count
     log(f"{transients} transients in {time.time() - start:.0f} s")
 
@@ -155,7 +195,9 @@ def main():
     print(f"trip_mv = {trip:.3f}")
     print(f"delay_ns = {delay:.1f}")
     print(f"trips_60mv = {edges}")
-    print(f"release_ratio = {ratio:.4f}")
+    print(f"release_ratio = {triangle['ratio']:.4f}")
+    for device, margin in triangle["margins"].items():
+        print(f"margin_{device}_v = {margin:.3f}")
     print(f"transients = {transients}")
     return 0
 

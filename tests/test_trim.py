@@ -32,3 +32,21 @@ def test_code_bits():
     assert spice.code_params(16).split()[1:] == ["bit0=0", "bit1=0", "bit2=0", "bit3=0", "bit4=1"]
     with pytest.raises(ValueError):
         spice.code_params(32)
+
+
+def test_power_parameters_reach_the_power_stage():
+    text = "Xpower ctrl rail vin 0 power_stage\nXdut vdd 0 narsen\n"
+    assert "power_stage offset=0.6\n" in trim.with_power(text, "offset=0.6")
+    assert trim.with_power(text, "") == text
+
+
+def test_margins_read_at_the_edge():
+    time = np.array([0.0, 1.0, 2.0])
+    vectors = {"time": time}
+    for device, kind in trim.MARGIN_DEVICES:
+        sign = 1 if kind == "nmos" else -1
+        vectors[trim.quantity(device, kind, "vds")] = sign * np.array([0.5, 0.7, 0.9])
+        vectors[trim.quantity(device, kind, "vdss")] = sign * np.array([0.2, 0.2, 0.2])
+    margins = trim.margins_at(vectors, 1.5)
+    assert set(margins) == {device for device, _ in trim.MARGIN_DEVICES}
+    assert all(abs(value - 0.6) < 1e-12 for value in margins.values())
