@@ -1,9 +1,11 @@
 * Bench power stage
 
-.subckt power_stage CTRL RAIL VIN VSS rload=120 cload=4.7n
+.subckt power_stage CTRL RAIL VIN VSS rload=120 cload=4.7n offset=0
 
 * Driver and source resistor
-XMdrv DRAIN CTRL SOURCE VSS sg13_hv_nmos w=150u l=1u ng=10  $ gm/ID 11 at 130 uA, holds CTRL near 1.15 V
+* Offset lifts the driver gate above CTRL, so the loop settles CTRL lower by as much at one load.
+Voffset GATE CTRL {offset}
+XMdrv DRAIN GATE SOURCE VSS sg13_hv_nmos w=150u l=1u ng=10  $ gm/ID 11 at 130 uA, holds CTRL near 1.15 V
 Rs SOURCE VSS 2.6k
 
 * Mirror into the pass device

@@ -1,0 +1,99 @@
+"""Static trip across the range of CTRL"""
+import os
+import sys
+import time
+from pathlib import Path
+
+from .search import find_trip
+from .spice import MIDSCALE, Bench, SimulationError, nominal_header
+from .trim import (EXPECTED_SHIFT_MV, TARGET_MV, code_for, log, release, step_sources, trips,
+                   with_power)
+
+R1 = 60e3
+FLOOR_V = 0.45
+CEILING_V = 1.4
+CLAMP_CLEARANCE = 0.005
+LOADS = (60, 120, 240)
+
+
+def operating_point(bench, code, vdd):
+    """CTRL and the clamp level in regulation at 120 Ohm, from a short transient."""
+    saves = "v(ctrl) v(rail) v(ovp) v(xdut.xcore.xout.vcl)"
+    text = bench.deck(f"narsen regulation code {code}", code, step_sources(0.0, vdd),
+                      "tran 1n 200n", saves)
+    vectors = bench.run("regulation", text)
+    return float(vectors["v(ctrl)"][-1]), float(vectors["v(xdut.xcore.xout.vcl)"][-1])
+
+
+def step_trip(bench, code, vdd, load):
+    """Rising trip of the step search at another load of the power stage."""
+    base = bench.deck
+
+    def deck(*args, **kwargs):
+        return with_power(base(*args, **kwargs), f"rload={load}")
+
+    bench.deck = deck
+    try:
+        trip, _ = find_trip(lambda s: trips(bench, code, s, vdd), TARGET_MV)
+    finally:
+        bench.deck = base
+    return trip
+
+
+def main():
+    start = time.time()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/ctrl_range"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    nominal = Bench(folder / "nominal", nominal_header(header), netlist)
+    corner = Bench(folder / "corner", header, netlist)
+
+    # Find the code by one midscale search at 27 C and 3.3 V
+    log("searching the trip at midscale, 27 C, 3.3 V")
+    untrimmed, _ = find_trip(lambda s: trips(nominal, MIDSCALE, s, 3.3),
+                             TARGET_MV + EXPECTED_SHIFT_MV)
+    code = code_for(untrimmed)
+    log(f"untrimmed trip {untrimmed:.2f} mV, code {code}")
+
+    # Place CTRL by the driver offset
+    # Keep the floor at the clamp level or above, because the clamp holds CTRL there.
+    ctrl, clamp = operating_point(corner, code, vdd)
+    floor = max(FLOOR_V, clamp + CLAMP_CLEARANCE)
+    log(f"CTRL {ctrl:.3f} V in regulation, clamp level {clamp:.3f} V, floor {floor:.3f} V")
+
+    # Take the static trip at the floor, in regulation and at the ceiling
+    points = {}
+    for label, target in (("floor", floor), ("regulation", ctrl), ("high", CEILING_V)):
+        offset = ctrl - target
+        power = f"offset={offset:.4f}" if label != "regulation" else ""
+        try:
+            points[label] = release(corner, code, vdd, power, name=f"release_{label}")
+        except SimulationError as error:
+            log(f"release triangle at {label}: {error}")
+            raise
+    static = {label: R1 * point["rise"] * 1e3 for label, point in points.items()}
+    shift = {label: static[label] - static["regulation"] for label in ("floor", "high")}
+
+    # Step trip at three loads
+    steps = {load: step_trip(corner, code, vdd, load) for load in LOADS}
+    log(f"{nominal.count + corner.count} transients in {time.time() - start:.0f} s")
+
+    print(f"code = {code}")
+    for label, point in points.items():
+        print(f"ctrl_{label}_v = {point['ctrl']:.3f}")
+        print(f"static_trip_{label}_mv = {static[label]:.3f}")
+        print(f"release_ratio_{label} = {point['ratio']:.4f}")
+        for device, margin in point["margins"].items():
+            print(f"margin_{label}_{device}_v = {margin:.3f}")
+    print(f"static_shift_floor_mv = {shift['floor']:.3f}")
+    print(f"static_shift_high_mv = {shift['high']:.3f}")
+    print(f"static_shift_mv = {max(abs(value) for value in shift.values()):.3f}")
+    for load, trip in steps.items():
+        print(f"step_trip_{load}ohm_mv = {trip:.3f}")
+    print(f"transients = {nominal.count + corner.count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
