@@ -11,10 +11,10 @@ XM8C TRIP PCAS MID VDD sg13_hv_pmos w=4u l=1u  $ gm/ID 7, holds MID within 10 mV
 
 * Sink and replica
 * Put the sink straight on CTRL, because a cascode below CTRL's floor leaves no headroom for both devices.
-XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ gm/ID 8 at 2 uA, 832 um2 with XM10B, long for a flat current over CTRL
-XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ second instance, its own mismatch draw
-XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ replica of XM10A
-XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=20.8u l=20u  $ replica of XM10B
+XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ gm/ID 8 at 2 uA, 208 um2 with XM10B, long for a flat current over CTRL
+XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ second instance, its own mismatch draw
+XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ replica of XM10A
+XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ replica of XM10B
 XM11C TRIP NCAS REPLICA VSS sg13_hv_nmos w=6u l=1u  $ gm/ID 14, holds REPLICA at NREF
 
 * Reference legs
@@ -31,7 +31,7 @@ XIP3 OVP FLAGB VDD VDD sg13_hv_pmos w=2u l=0.5u
 
 * Sink gate line
 XPB1 NGATE PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
-XNB NGATE NGATE VSS VSS sg13_hv_nmos w=5.2u l=20u  $ one eighth of the sink, 0.5 uA for 4 uA
+XNB NGATE NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ one eighth of the sink, 0.5 uA for 4 uA
 
 * Replica drain level
 XPB2 NCAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
@@ -41,7 +41,7 @@ XNRF NREF NREF VSS VSS sg13_hv_nmos w=2u l=10u  $ about 0.8 V, leaves XM11C room
 * pMOS cascode bias
 XPR1 PREP PREP VDD VDD sg13_hv_pmos w=5u l=20u  $ density of XM7 at 4 uA, one VSG down
 XPR2 PCAS PCAS PREP VDD sg13_hv_pmos w=2u l=4u  $ density of XM8C
-XNS PCAS NGATE VSS VSS sg13_hv_nmos w=5.2u l=20u  $ one eighth of the sink
+XNS PCAS NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ one eighth of the sink
 
 * Estimated wire loads
 Cw_trip TRIP VSS 5f

@@ -50,16 +50,16 @@ The sink now hangs straight from CTRL, so its drain voltage is CTRL itself and i
 the floor is CTRL less one saturation voltage. Only the replica keeps a cascode (XM11C), which
 holds REPLICA at about 0.8 V, one diode (XNRF) above VSS plus equal VGS drops of XNCB and
 XM11C. The sink and the replica now differ in drain voltage by CTRL less REPLICA, so both are
-made long (L = 20 um) to make their current nearly independent of it. The sizes are:
+made long (L = 10 um) to make their current nearly independent of it. The sizes are:
 
 ================  ============  ===============================
 Devices           W/L           Reason
 ================  ============  ===============================
-XM10A/B, XM11A/B  20.8/20 um    gm/ID 8 at 2 uA, 832 um2 a side
+XM10A/B, XM11A/B  10.4/10 um    gm/ID 8 at 2 uA, 208 um2 a side
 XM7A/B, XM8A/B    7/7 um        gm/ID 5 at 2 uA, 98 um2 a side
 XM11C             6/1 um        gm/ID 14 at 4 uA
 XM8C              4/1 um        gm/ID 7 at 4 uA
-XNB, XNS          5.2/20 um     one eighth of a sink side
+XNB, XNS          2.6/10 um     one eighth of a sink side
 XPR1, XPR2        5/20, 2/4 um  densities of XM7 and XM8C
 ================  ============  ===============================
 
@@ -76,14 +76,16 @@ at midscale (whole circuit, tt).
 ==========  =======  =======  =======
 Device      tt       ss_cold  ff_hot
 ==========  =======  =======  =======
-XM10A       0.223 V  0.236 V  0.197 V
-XM11A       0.578 V  0.659 V  0.459 V
-XM11C       0.563 V  0.366 V  0.785 V
-XM7A        0.732 V  0.835 V  0.607 V
-XM8A        0.870 V  0.960 V  0.704 V
-XM8C        0.508 V  0.297 V  0.720 V
+XM10A       0.222 V  0.234 V  0.195 V
+XM11A       0.575 V  0.656 V  0.456 V
+XM11C       0.564 V  0.366 V  0.786 V
+XM7A        0.735 V  0.837 V  0.608 V
+XM8A        0.865 V  0.954 V  0.703 V
+XM8C        0.509 V  0.299 V  0.719 V
 ==========  =======  =======  =======
 
-The rising threshold of the same bench moves by -20 nA (-1.2 mV at the rail) from CTRL = 1.1 V
-to 0.43 V at tt, by -22 nA at ss_cold and by -18 nA at ff_hot, and by at most +6 nA up to 1.4 V.
-With L = 10 um the same move was -38 nA, so you should not shorten the sinks.
+The rising threshold of the same bench moves by -38 nA (-2.3 mV at the rail with
+R1 = 60 kOhm) from CTRL = 1.1 V to 0.43 V at tt, by -41 nA at ss_cold and by -33 nA at ff_hot,
+and by at most +11 nA up to 1.4 V. Sinks of 20.8/20 um halved that move, but they slowed the
+sink gate line so much that FB no longer held after a 200 mV step (see "Sink gate line kicked at
+the trip"), so you should not make the sinks longer without speeding up that line.
