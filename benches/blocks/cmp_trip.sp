@@ -41,7 +41,7 @@ XLP OVPL OVP VDD VDD sg13_hv_pmos w=1u l=0.5u
 Cload OVP 0 50f
 
 .control
-save v(vdd) v(sns) v(ctrl) v(ovp) v(xdut.trip) v(xdut.mid) v(xdut.ncas) v(xdut.pcas) v(xdut.sink) v(xdut.replica) i(vsink) i(vcmp) @n.xdut.xm8c.nsg13_hv_pmos[ids] @n.xdut.xm11c.nsg13_hv_nmos[ids]
+save v(vdd) v(sns) v(ctrl) v(ovp) v(xdut.trip) v(xdut.mid) v(xdut.ncas) v(xdut.pcas) v(xdut.replica) i(vsink) i(vcmp) @n.xdut.xm8c.nsg13_hv_pmos[ids] @n.xdut.xm11c.nsg13_hv_nmos[ids]
 tran 0.2n 2.4u
 let trip_share = v(xdut.trip)/v(vdd)
 let ovp_share = v(ovp)/v(vdd)
@@ -49,7 +49,7 @@ meas tran isink_ua find i(vsink) at=1.9u
 meas tran idd_ua find i(vcmp) at=1.9u
 meas tran sns_v find v(sns) at=1.9u
 meas tran mid_v find v(xdut.mid) at=1.9u
-meas tran sink_v find v(xdut.sink) at=1.9u
+meas tran replica_v find v(xdut.replica) at=1.9u
 meas tran ncas_v find v(xdut.ncas) at=1.9u
 meas tran trip_v find v(xdut.trip) at=1.9u
 meas tran t_node when trip_share=0.5 fall=1 from=2u
@@ -60,7 +60,7 @@ let isink_ua = isink_ua*1e6
 let idd_ua = -idd_ua*1e6
 echo "isink_ua = $&isink_ua"
 echo "idd_ua = $&idd_ua"
-echo "sns_v = $&sns_v mid_v = $&mid_v sink_v = $&sink_v ncas_v = $&ncas_v trip_v = $&trip_v"
+echo "sns_v = $&sns_v mid_v = $&mid_v replica_v = $&replica_v ncas_v = $&ncas_v trip_v = $&trip_v"
 echo "node_ns = $&node_ns"
 echo "delay_ns = $&delay_ns"
 let inet = @n.xdut.xm8c.nsg13_hv_pmos[ids] - @n.xdut.xm11c.nsg13_hv_nmos[ids]
