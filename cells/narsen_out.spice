@@ -44,9 +44,32 @@ XMKM K KB VSS VSS sg13_hv_nmos w=0.5u l=1u  $ subtracts the reference side
 XMKD K K VSS VSS sg13_hv_nmos w=0.5u l=1u  $ takes the excess only
 XMS EAO K VSS VSS sg13_hv_nmos w=3u l=1u  $ six times the excess, beats the 2 uA amplifier output
 
+* Pull-down beyond the sink
+* XMR copies the follower from the same gate but runs from VDD into its own sink, so it takes
+* no share of CINT's current and the sensed current is unchanged. LEVEL sits where CTRL would be
+* with the follower at 0.3 uA, and the pair pulls CTRL down only while CTRL is above LEVEL.
+XMR VDD gate LEVEL VSS sg13_hv_nmos w=6u l=1u  $ a quarter of XMF, at a quarter of its 0.3 uA threshold
+XML LEVEL NLEV VSS VSS sg13_hv_nmos w=0.3u l=4u  $ 75 nA, 0.15 of the reference diode
+XPL NLEV PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
+XNL NLEV NLEV VSS VSS sg13_hv_nmos w=2u l=4u  $ reference diode for the level sink
+
+* Compare CTRL with the level
+XPT1 PTAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA of the 1 uA tail
+XPT2 PTAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
+XPA PA CTRL PTAIL PTAIL sg13_hv_pmos w=4u l=1u  $ gm/ID 20 near balance, pMOS so CTRL may fall to 0.45 V
+XPB PDN LEVEL PTAIL PTAIL sg13_hv_pmos w=4u l=1u  $ matches XPA
+XNA PA PA VSS VSS sg13_hv_nmos w=1u l=2u  $ diode of the CTRL side
+XNB PDN PA VSS VSS sg13_hv_nmos w=1u l=2u  $ subtracts the CTRL side, PDN collapses while CTRL is below the level
+
+* Mirror the excess onto CTRL
+XND PDN PDN VSS VSS sg13_hv_nmos w=1u l=1u  $ takes the excess only
+XPD CTRL PDN VSS VSS sg13_hv_nmos w=8u l=1u  $ eight times the excess, up to 8 uA beyond the sink
+
 * Estimated wire loads
 Cw_gate gate VSS 5f
 Cw_cz CZ VSS 3f
 Cw_vcl VCL VSS 10f
 Cw_k K VSS 3f
+Cw_level LEVEL VSS 5f
+Cw_pdn PDN VSS 3f
 .ends narsen_out
