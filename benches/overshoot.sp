@@ -35,12 +35,18 @@ meas tran pd_step max pull_down from=40u to=50u
 let outside = (abs(v(rail) - 1.2) gt 0.003) and (time gt 2.01u) and (time lt 40u)
 let last_out = vecmax(outside * time)
 let release_settle_us = (last_out - 2e-6) * 1e6
+
+* Repeat it around the rail's own level, which a mismatch draw moves away from 1.2 V
+let outside_level = (abs(v(rail) - release_before_v) gt 0.003) and (time gt 2.01u) and (time lt 40u)
+let last_out_level = vecmax(outside_level * time)
+let release_settle_level_us = (last_out_level - 2e-6) * 1e6
 let step_rise_mv = (step_peak_v - step_before_v) * 1000
 let pull_down_load_na = pd_load * 1e9
 let pull_down_light_na = pd_light * 1e9
 let pull_down_release_ua = pd_release * 1e6
 let pull_down_step_ua = pd_step * 1e6
 echo "release_settle_us = $&release_settle_us"
+echo "release_settle_level_us = $&release_settle_level_us"
 echo "step_rise_mv = $&step_rise_mv"
 echo "pull_down_load_na = $&pull_down_load_na"
 echo "pull_down_light_na = $&pull_down_light_na"
