@@ -1,6 +1,6 @@
 * Narsen output stage
 
-.subckt narsen_out VDD VSS EAO SNS CTRL PBIAS
+.subckt narsen_out VDD VSS EAO SNS CTRL PBIAS HOLD
 
 * Second stage
 XM5 gate EAO VSS VSS sg13_hv_nmos w=3u l=1u  $ gm/ID 15 at 1.5 uA, sets the second pole
@@ -43,6 +43,11 @@ XMKB KB KB VSS VSS sg13_hv_nmos w=0.5u l=1u  $ gm/ID 15 at 0.25 uA
 XMKM K KB VSS VSS sg13_hv_nmos w=0.5u l=1u  $ subtracts the reference side
 XMKD K K VSS VSS sg13_hv_nmos w=0.5u l=1u  $ takes the excess only
 XMS EAO K VSS VSS sg13_hv_nmos w=3u l=1u  $ six times the excess, beats the 2 uA amplifier output
+
+* Start-up hold
+* Hold the follower gate, not CTRL, and keep the clamp off, so the release starts from a low gate.
+XHG gate HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ sinks the 1.5 uA load and the clamp's pull on EAO
+XHK K HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ takes the clamp tail, XMS stays off
 
 * Estimated wire loads
 Cw_gate gate VSS 5f
