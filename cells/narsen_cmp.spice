@@ -32,7 +32,7 @@ XIP3 OVP FLAGB VDD VDD sg13_hv_pmos w=2u l=0.5u
 * Start-up hold of OVP
 * The first inverter becomes a NOR, so FLAG and OVP stay low, with I2 on, while OVPHOLD is high.
 XHP FLAGH OVPHOLD VDD VDD sg13_hv_pmos w=2u l=0.5u  $ twice XIP1, keeps the trip delay
-XHN FLAG OVPHOLD VSS VSS sg13_hv_nmos w=1u l=0.5u  $ beats XIP1 and XHP while the supply rises
+XHN FLAG OVPHOLD VSS VSS sg13_hv_nmos w=2u l=0.5u  $ beats XIP1 and XHP while the supply rises
 Cw_flagh FLAGH VSS 2f
 
 * Sink gate line

@@ -40,13 +40,14 @@ XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 * at VSS. The pull-down stacks a diode under the input, so the trip lies well above VREF at every
 * corner. Past the trip RAMP opens the pull-up, which ends the crossover current and makes the
 * edge snap, and the hold rearms it.
-XOP1 RAMPK SS VDD VDD sg13_hv_pmos w=1u l=1u  $ L 1u limits the crossover current near the trip
+XOP1 RAMPK SS VDD VDD sg13_hv_pmos w=2u l=1u  $ L 1u limits the crossover current near the trip
 XOK OVPHOLD RAMP RAMPK VDD sg13_hv_pmos w=2u l=0.5u  $ opens once past the trip
 XON1 OVPHOLD SS NSRC VSS sg13_hv_nmos w=2u l=0.5u
 XOD NSRC NSRC VSS VSS sg13_hv_nmos w=2u l=0.5u  $ lifts the trip by one VT
-XOP2 RAMP OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=2u  $ weak, RAMP stays low while the supply rises
+XOP2 RAMP OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=4u  $ weak, RAMP stays low while the supply rises and the latch flips gently
 XON2 RAMP OVPHOLD VSS VSS sg13_hv_nmos w=1u l=0.5u
 XOR RAMP HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u  $ rearms the pull-up during the hold
+XSL SS OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=4u  $ ties SS to VDD past the trip, which the operating point needs
 XCA RAMP VSS cap_cmim w=8u l=8u  $ 96 fF, holds RAMP low while a fast supply ramp lifts OVPHOLD
 
 * Estimated wire loads
