@@ -16,6 +16,11 @@ Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 fb fba rstr rfb nar
 .control
 op
 echo "operating point: rail $&v(rail) V, CTRL $&v(ctrl) V, FB $&v(fb) V"
+let rail_error = abs(v(rail) - 1.2)
+if rail_error gt 0.03
+  echo "loop: the rail does not regulate at the operating point"
+  quit 1
+end
 
 * Regulation loop, broken in the SENSE wire
 alter @vsense[acmag] = 1
