@@ -16,7 +16,7 @@ XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ second instance, its own 
 XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ replica of XM10A
 XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ replica of XM10B
 XM11C TRIP NCAS REPLICA VSS sg13_hv_nmos w=6u l=1u  $ gm/ID 14, holds REPLICA at NREF
-XMK VDD NREF REPLICA VSS sg13_hv_nmos w=4u l=1u  $ catches REPLICA once the comparator trips
+XMK VDD NREF REPLICA VSS sg13_hv_nmos w=8u l=1u  $ off at NREF, catches REPLICA near 0.15 V once the comparator trips
 
 * Reference legs
 XM9 I2 FLAG SNS VDD sg13_hv_pmos w=1u l=0.5u  $ I2 switch, on while OVP is low
