@@ -10,7 +10,8 @@ Vfb fba fb DC 0 AC 0
 Vstring rfb rstr DC 0 AC 0
 .include $ROOT/benches/fixture.spice
 Xpower ctrl rail vin 0 power_stage
-Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 fb fba rstr rfb narsen_core
+Xdut vdd vdd vdd vdd vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 fb fba rstr rfb
++ narsen_core
 .option method=gear reltol=1e-4
 
 .control

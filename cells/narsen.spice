@@ -1,13 +1,15 @@
 * Narsen top cell
 
-* Core with its loop-break pairs as ports
-* The loop bench opens FB/FBA and RSTR/RFB; the top cell ties each pair.
-.subckt narsen_core VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB FBA RSTR RFB
-Xiref VDD VSS VREF PBIAS RSTR RFB narsen_iref
-Xea VDD VSS VREF SENSE FB FBA EAO CTRL PBIAS narsen_ea
-Xout VDD VSS EAO SNS CTRL PBIAS narsen_out
-Xcmp VDD VSS SNS CTRL I1 I2 OVP PBIAS narsen_cmp
-Xtrim VDD VSS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I1 I2 narsen_trim
+* Core with each leaf's supply and the loop-break pairs as ports
+* The function bench feeds each leaf through its own probe, the loop bench opens FB/FBA and
+* RSTR/RFB, and the top cell ties them all.
+.subckt narsen_core VDD_IREF VDD_EA VDD_OUT VDD_CMP VDD_TRIM VSS VREF SENSE CTRL OVP TRIM4 TRIM3
++ TRIM2 TRIM1 TRIM0 FB FBA RSTR RFB
+Xiref VDD_IREF VSS VREF PBIAS RSTR RFB narsen_iref
+Xea VDD_EA VSS VREF SENSE FB FBA EAO CTRL PBIAS narsen_ea
+Xout VDD_OUT VSS EAO SNS CTRL PBIAS narsen_out
+Xcmp VDD_CMP VSS SNS CTRL I1 I2 OVP PBIAS narsen_cmp
+Xtrim VDD_TRIM VSS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I1 I2 narsen_trim
 
 * Estimated wire loads between the leaves
 * PBIAS runs to every leaf, so it gets the longest route.
@@ -24,5 +26,6 @@ Cw_ovp OVP VSS 10f
 
 * Monitor as the chip sees it
 .subckt narsen VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-Xcore VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB FB RSTR RSTR narsen_core
+Xcore VDD VDD VDD VDD VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB FB RSTR RSTR
++ narsen_core
 .ends narsen
