@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function hold loop startup idle trim
+BENCHES := function hold loop startup idle overshoot trim ctrl_range
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
 
