@@ -3,11 +3,12 @@
 * Core with its loop-break pairs as ports
 * The loop bench opens FB/FBA and RSTR/RFB; the top cell ties each pair.
 .subckt narsen_core VDD VSS VREF SENSE CTRL OVP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FB FBA RSTR RFB
-Xiref VDD VSS VREF PBIAS RSTR RFB narsen_iref
-Xea VDD VSS VREF SENSE FB FBA EAO CTRL PBIAS narsen_ea
-Xout VDD VSS EAO SNS CTRL PBIAS narsen_out
-Xcmp VDD VSS SNS CTRL I1 I2 OVP PBIAS narsen_cmp
+Xiref VDD VSS VREF PBIAS RSTR RFB SU narsen_iref
+Xea VDD VSS VREF SENSE FB FBA EAO CTRL PBIAS SS narsen_ea
+Xout VDD VSS EAO SNS CTRL PBIAS HOLD narsen_out
+Xcmp VDD VSS SNS CTRL I1 I2 OVP PBIAS OVPHOLD narsen_cmp
 Xtrim VDD VSS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I1 I2 narsen_trim
+Xstart VDD VSS PBIAS SU HOLD SS OVPHOLD narsen_start
 
 * Estimated wire loads between the leaves
 * PBIAS runs to every leaf, so it gets the longest route.
@@ -20,6 +21,10 @@ Cw_i2 I2 VSS 15f
 Cw_fb FB VSS 10f
 Cw_rstr RSTR VSS 5f
 Cw_ovp OVP VSS 10f
+Cw_su SU VSS 5f
+Cw_hold HOLD VSS 15f
+Cw_ss SS VSS 10f
+Cw_ovphold OVPHOLD VSS 15f
 .ends narsen_core
 
 * Monitor as the chip sees it

@@ -1,6 +1,6 @@
 * Narsen current comparator
 
-.subckt narsen_cmp VDD VSS SNS CTRL I1 I2 OVP PBIAS
+.subckt narsen_cmp VDD VSS SNS CTRL I1 I2 OVP PBIAS OVPHOLD
 
 * Sense diode and its copy
 XM7A SNS SNS VDD VDD sg13_hv_pmos w=7u l=7u  $ gm/ID 5 at 2 uA, long for matching, 98 um2 with XM7B
@@ -24,11 +24,17 @@ XMS I1 VSS SNS VDD sg13_hv_pmos w=1u l=0.5u  $ always on, gives I1 the drop of X
 
 * Output inverters
 XIN1 FLAG TRIP VSS VSS sg13_hv_nmos w=0.5u l=0.5u  $ small gate load on TRIP
-XIP1 FLAG TRIP VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIP1 FLAG TRIP FLAGH VDD sg13_hv_pmos w=1u l=0.5u
 XIN2 FLAGB FLAG VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XIP2 FLAGB FLAG VDD VDD sg13_hv_pmos w=1u l=0.5u
 XIN3 OVP FLAGB VSS VSS sg13_hv_nmos w=1u l=0.5u  $ drives the pin load
 XIP3 OVP FLAGB VDD VDD sg13_hv_pmos w=2u l=0.5u
+
+* Start-up hold of OVP
+* The first inverter becomes a NOR, so FLAG and OVP stay low, with I2 on, while OVPHOLD is high.
+XHP FLAGH OVPHOLD VDD VDD sg13_hv_pmos w=2u l=0.5u  $ twice XIP1, keeps the trip delay
+XHN FLAG OVPHOLD VSS VSS sg13_hv_nmos w=2u l=0.5u  $ beats XIP1 and XHP while the supply rises
+Cw_flagh FLAGH VSS 2f
 
 * Sink gate line
 XPB1 NGATE PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA

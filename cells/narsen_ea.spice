@@ -1,6 +1,6 @@
 * Narsen error amplifier
 
-.subckt narsen_ea VDD VSS VREF SENSE FB FBA EAO CTRL PBIAS
+.subckt narsen_ea VDD VSS VREF SENSE FB FBA EAO CTRL PBIAS SS
 
 * Divider
 XR1 SENSE FB VSS rppd w=1u l=233.3u  $ 60 kOhm unit, sets the trip scale
@@ -29,6 +29,10 @@ XMT4 TAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
 * Input pair
 XM1 X1 FBA TAIL TAIL sg13_hv_pmos w=24u l=1u  $ gm/ID 20 at 1 uA, sets GBW with the Miller capacitor
 XM2 X2 VREF TAIL TAIL sg13_hv_pmos w=24u l=1u  $ gm/ID 20 at 1 uA, matches XM1
+
+* Soft-start input
+* The lower of VREF and SS leads the pair, so FB follows the ramp up to VREF.
+XM2S X2 SS TAIL TAIL sg13_hv_pmos w=24u l=1u  $ matches XM2, FB tracks SS exactly below VREF
 
 * Folding sinks
 * The sinks mirror from Y1, so the single-ended output needs no pMOS mirror and its slow pole.

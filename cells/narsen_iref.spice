@@ -1,6 +1,6 @@
 * Reference current converter
 
-.subckt narsen_iref VDD VSS VREF PBIAS RSTR RFB
+.subckt narsen_iref VDD VSS VREF PBIAS RSTR RFB SU
 
 * Reference pMOS, the bias line unit
 Xref1 RSTR PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ gm/ID 6.5, L 8u: 0.5 uA unit, the shared bias unit
@@ -45,9 +45,11 @@ Xsu7 SB2 SU SB3 VDD sg13_hv_pmos w=0.35u l=8u  $ L 32u in four: 0.1 uA at most
 Xsu8 SB3 SU SU VDD sg13_hv_pmos w=0.35u l=8u  $ L 32u in four: 0.1 uA at most
 
 * Start-up detector and kick
+* Sense the reference side only. It carries no current while the loop is dead or while RFB lies
+* well below VREF, and all of the tail while VREF is absent, so the kick then stays off.
 Xdet_ref SU DREF VSS VSS sg13_hv_nmos w=2u l=2u  $ L 2u: 8x the diode's W/L, overpowers the stack
-Xdet_fb SU DFB VSS VSS sg13_hv_nmos w=2u l=2u  $ L 2u: 8x the diode's W/L, overpowers the stack
-Xkick PBIAS SU VSS VSS sg13_hv_nmos w=1u l=2u  $ L 2u: pulls PBIAS down while the OTA is off
+Xkick PBIAS SU KICK VSS sg13_hv_nmos w=1u l=2u  $ L 2u: pulls PBIAS down while the reference side is off
+Xkick_ref KICK VREF VSS VSS sg13_hv_nmos w=100u l=1u  $ VREF as gate: 1.6 uA at ss_cold, about 1 nA at ff_hot without VREF
 
 * Estimated wire loads
 Cw_s1 S1 VSS 5f
@@ -59,4 +61,5 @@ Cw_dref DREF VSS 3f
 Cw_dfb DFB VSS 3f
 Cw_pd PD VSS 3f
 Cw_su SU VSS 3f
+Cw_kick KICK VSS 3f
 .ends narsen_iref

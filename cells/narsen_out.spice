@@ -1,6 +1,6 @@
 * Narsen output stage
 
-.subckt narsen_out VDD VSS EAO SNS CTRL PBIAS
+.subckt narsen_out VDD VSS EAO SNS CTRL PBIAS HOLD
 
 * Second stage
 XM5 gate EAO VSS VSS sg13_hv_nmos w=3u l=1u  $ gm/ID 15 at 1.5 uA, sets the second pole
@@ -64,6 +64,11 @@ XNB PDN PA VSS VSS sg13_hv_nmos w=1u l=2u  $ subtracts the CTRL side, PDN collap
 * Mirror the excess onto CTRL
 XND PDN PDN VSS VSS sg13_hv_nmos w=1u l=1u  $ takes the excess only
 XPD CTRL PDN VSS VSS sg13_hv_nmos w=8u l=1u  $ eight times the excess, up to 8 uA beyond the sink
+
+* Start-up hold
+* Hold the follower gate, not CTRL, and keep the clamp off, so the release starts from a low gate.
+XHG gate HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ sinks the 1.5 uA load and the clamp's pull on EAO
+XHK K HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ takes the clamp tail, XMS stays off
 
 * Estimated wire loads
 Cw_gate gate VSS 5f

@@ -18,8 +18,8 @@ XMR4 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
 Iref PBIAS 0 2u
 
 * Blocks under test
-Xea VDD 0 VREF SENSE FB FBA EAO CTRL PBIAS narsen_ea
-Xout VDD 0 EAO SNS CTRL PBIAS narsen_out
+Xea VDD 0 VREF SENSE FB FBA EAO CTRL PBIAS VDD narsen_ea
+Xout VDD 0 EAO SNS CTRL PBIAS 0 narsen_out
 
 * Comparator stand-ins
 XM7 SNS SNS VDD VDD sg13_hv_pmos w=40u l=2u

@@ -34,7 +34,7 @@ Iov CTRLX SNS {iov}
 * Hold TRIP by its flattened name, because the cell has no port for it. The source's current
 * is then the difference of the compared currents.
 Vtrip xdut.trip 0 {vdd/2}
-Xdut VDD 0 SNS CTRL I1 I2 OVP PBIAS narsen_cmp
+Xdut VDD 0 SNS CTRL I1 I2 OVP PBIAS 0 narsen_cmp
 
 .control
 * Find the inverter threshold

@@ -33,7 +33,7 @@ Vsink CTRLX CTRL 0
 Ffollow SNS CTRLX Vsink 1
 Iov CTRLX SNS PWL(0 0 {step_at} 0 {step_at+10n} 3.333u)
 
-Xdut VDDC 0 SNS CTRL I1 I2 OVP PBIAS narsen_cmp
+Xdut VDDC 0 SNS CTRL I1 I2 OVP PBIAS 0 narsen_cmp
 
 * Output load
 XLN OVPL OVP 0 0 sg13_hv_nmos w=0.5u l=0.5u

@@ -10,7 +10,7 @@ Rref vref_source vref 1k
 
 * Block with its loop broken at RFB
 * The injection has no DC part, so the operating point is that of the closed loop.
-Xdut vdd 0 vref pbias rstr rfb narsen_iref
+Xdut vdd 0 vref pbias rstr rfb su narsen_iref
 Vinject rfb rstr dc 0 ac 1
 
 * Bias line load

@@ -9,7 +9,7 @@ Vref vref_source 0 0.6
 Rref vref_source vref 1k
 
 * Block with its loop closed
-Xdut vdd 0 vref pbias rstr rstr narsen_iref
+Xdut vdd 0 vref pbias rstr rstr su narsen_iref
 
 * Bias line load
 * Hold the load drains at 1.5 V, so the 26 gates sit in saturation as they do in the other blocks.

@@ -10,7 +10,7 @@ Vddl vddl 0 pwl(0 0 10u {vdd})
 * Reference present from the start
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
-Xdut vdd 0 vref pbias rstr rstr narsen_iref
+Xdut vdd 0 vref pbias rstr rstr su narsen_iref
 Xload drain_load pbias vddl vddl sg13_hv_pmos w=2u l=8u m=26  $ gate load only, no matching
 Cw_pbias pbias 0 40f
 Xcopy1 copy pbias vddl vddl sg13_hv_pmos w=2u l=8u
@@ -22,7 +22,7 @@ Vcopy copy 0 0.6
 * Reference applied after the supply
 Vref_late vref_late_source 0 pwl(0 0 40u 0 41u 0.6)
 Rref_late vref_late_source vref_late 1k
-Xlate vdd 0 vref_late pbias_late rstr_late rstr_late narsen_iref
+Xlate vdd 0 vref_late pbias_late rstr_late rstr_late su_late narsen_iref
 Xload_late drain_load pbias_late vddl vddl sg13_hv_pmos w=2u l=8u m=26  $ gate load only, no matching
 Cw_pbias_late pbias_late 0 40f
 Xcopy_late1 copy_late pbias_late vddl vddl sg13_hv_pmos w=2u l=8u
@@ -36,7 +36,7 @@ Vcopy_late copy_late 0 0.6
 Vhold hold 0 pwl(0 1 20u 1 20.01u 0)
 Shold pbias_dead vdd hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
-Xdead vdd 0 vref pbias_dead rstr_dead rstr_dead narsen_iref
+Xdead vdd 0 vref pbias_dead rstr_dead rstr_dead su_dead narsen_iref
 Xload_dead drain_load pbias_dead vddl vddl sg13_hv_pmos w=2u l=8u m=26  $ gate load only, no matching
 Cw_pbias_dead pbias_dead 0 40f
 Xcopy_dead1 copy_dead pbias_dead vddl vddl sg13_hv_pmos w=2u l=8u
@@ -48,7 +48,7 @@ Vcopy_dead copy_dead 0 0.6
 Vload drain_load 0 1.5
 
 .control
-save vdd pbias rstr pbias_late rstr_late pbias_dead rstr_dead xdut.su xlate.su xdead.su i(Vcopy) i(Vcopy_late) i(Vcopy_dead)
+save vdd pbias rstr pbias_late rstr_late pbias_dead rstr_dead su su_late su_dead i(Vcopy) i(Vcopy_late) i(Vcopy_dead)
 tran 20n 150u
 
 * Settle after the supply
@@ -82,6 +82,6 @@ let ifinal_ua = ifinal*1e6
 let ifinal_late_ua = ifinal_late*1e6
 let ifinal_dead_ua = ifinal_dead*1e6
 echo "final currents: $&ifinal_ua uA, late reference $&ifinal_late_ua uA, released line $&ifinal_dead_ua uA"
-wrdata startup.txt v(vdd) v(pbias) v(rstr) v(pbias_late) v(rstr_late) v(xdut.su) v(xlate.su) iref iref_late v(pbias_dead) v(xdead.su) iref_dead
+wrdata startup.txt v(vdd) v(pbias) v(rstr) v(pbias_late) v(rstr_late) v(su) v(su_late) iref iref_late v(pbias_dead) v(su_dead) iref_dead
 .endc
 .end

@@ -1,0 +1,64 @@
+* Narsen start-up sequencer
+
+.subckt narsen_start VDD VSS PBIAS SU HOLD SS OVPHOLD
+
+* Reference loop alive
+* SU is high while the reference side of the OTA carries no current, so ALIVE needs no static current.
+XAP ALIVE PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, pulls up only once the loop runs
+XAN ALIVE SU VSS VSS sg13_hv_nmos w=1u l=1u  $ beats the unit as soon as SU rises above a VT
+
+* Sink bias for the dummy leg
+XBP VND PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA like I1 at midscale
+XBN VND VND VSS VSS sg13_hv_nmos w=1u l=8u  $ density of the trim diode and its I1/I2 copies
+
+* Dummy of the I2 leg
+* The diode runs at the density of XM7 in regulation and the switch at that of XM9, so the leg needs
+* at least the headroom of the real one.
+XLD SD SD VDD VDD sg13_hv_pmos w=0.8u l=5u  $ 0.5 uA at XM7's 0.6 uA/um
+XLS D VSS SD VDD sg13_hv_pmos w=0.35u l=0.5u  $ density of XM9 at 1.5 uA
+XLN D VND VSS VSS sg13_hv_nmos w=1u l=8u  $ copy of XBN, as XNI2 copies the trim diode
+
+* Leg current against half of the bias
+XCP HEAD SD VDD VDD sg13_hv_pmos w=0.8u l=5u  $ copies the leg 1:1
+XCN HEAD VND VSS VSS sg13_hv_nmos w=0.5u l=8u  $ half of XBN, HEAD rises once the leg carries half
+
+* Hold until the loop runs and the leg has headroom
+XGP1 HOLD ALIVE VDD VDD sg13_hv_pmos w=0.6u l=0.5u  $ static NAND, near minimum
+XGP2 HOLD HEAD VDD VDD sg13_hv_pmos w=0.6u l=0.5u
+XGN1 HOLD ALIVE GM VSS sg13_hv_nmos w=0.6u l=0.5u
+XGN2 GM HEAD VSS VSS sg13_hv_nmos w=0.6u l=0.5u
+
+* Soft-start ramp
+* Two stacked units give about 0.25 uA, so SS rises near 50 mV/us and then rests at VDD without current.
+XSP1 SSM PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit
+XSP2 SS PBIAS SSM VDD sg13_hv_pmos w=2u l=8u  $ stacked unit halves the current
+XSC SS VSS cap_cmim w=57.7u l=57.7u  $ 5 pF, 12 us from 0 to VREF
+XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
+
+* OVP hold until the ramp is past VREF
+* OVPHOLD follows VDD from the first volt of a supply ramp, because its pull-up sees SS and RAMP
+* at VSS. The pull-down stacks a diode under the input, so the trip lies well above VREF at every
+* corner. Past the trip RAMP opens the pull-up, which ends the crossover current and makes the
+* edge snap, and the hold rearms it.
+XOP1 RAMPK SS VDD VDD sg13_hv_pmos w=2u l=1u  $ L 1u limits the crossover current near the trip
+XOK OVPHOLD RAMP RAMPK VDD sg13_hv_pmos w=2u l=0.5u  $ opens once past the trip
+XON1 OVPHOLD SS NSRC VSS sg13_hv_nmos w=2u l=0.5u
+XOD NSRC NSRC VSS VSS sg13_hv_nmos w=2u l=0.5u  $ lifts the trip by one VT
+XOP2 RAMP OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=4u  $ weak, RAMP stays low while the supply rises and the latch flips gently
+XON2 RAMP OVPHOLD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XOR RAMP HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u  $ rearms the pull-up during the hold
+XSL SS OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=4u  $ ties SS to VDD past the trip, which the operating point needs
+XCA RAMP VSS cap_cmim w=8u l=8u  $ 96 fF, holds RAMP low while a fast supply ramp lifts OVPHOLD
+
+* Estimated wire loads
+Cw_alive ALIVE VSS 3f
+Cw_vnd VND VSS 5f
+Cw_sd SD VSS 3f
+Cw_d D VSS 3f
+Cw_head HEAD VSS 3f
+Cw_gm GM VSS 1f
+Cw_ssm SSM VSS 1f
+Cw_ramp RAMP VSS 2f
+Cw_rampk RAMPK VSS 1f
+Cw_nsrc NSRC VSS 2f
+.ends narsen_start
