@@ -22,11 +22,11 @@ XLN D VND VSS VSS sg13_hv_nmos w=1u l=8u  $ copy of XBN, as XNI2 copies the trim
 XCP HEAD SD VDD VDD sg13_hv_pmos w=0.8u l=5u  $ copies the leg 1:1
 XCN HEAD VND VSS VSS sg13_hv_nmos w=0.5u l=8u  $ half of XBN, HEAD rises once the leg carries half
 
-* Hold until the loop runs and the leg has headroom
-XGP1 HOLD ALIVE VDD VDD sg13_hv_pmos w=0.6u l=0.5u  $ static NAND, near minimum
-XGP2 HOLD HEAD VDD VDD sg13_hv_pmos w=0.6u l=0.5u
-XGN1 HOLD ALIVE GM VSS sg13_hv_nmos w=0.6u l=0.5u
-XGN2 GM HEAD VSS VSS sg13_hv_nmos w=0.6u l=0.5u
+* Hold until the loop runs
+* HOLD waits for ALIVE alone. The leg's check acts on the OVP hold, because a HOLD that waits for
+* the leg flips the core late in gmin stepping and the operating point fails.
+XGP1 HOLD ALIVE VDD VDD sg13_hv_pmos w=0.6u l=0.5u  $ inverter, near minimum
+XGN1 HOLD ALIVE VSS VSS sg13_hv_nmos w=0.6u l=0.5u
 
 * Soft-start ramp
 * Two stacked units give about 0.25 uA, so SS rises near 50 mV/us and then rests at VDD without current.
@@ -35,20 +35,15 @@ XSP2 SS PBIAS SSM VDD sg13_hv_pmos w=2u l=8u  $ stacked unit halves the current
 XSC SS VSS cap_cmim w=57.7u l=57.7u  $ 5 pF, 12 us from 0 to VREF
 XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 
-* OVP hold until the ramp is past VREF
-* OVPHOLD follows VDD from the first volt of a supply ramp, because its pull-up sees SS and RAMP
-* at VSS. The pull-down stacks a diode under the input, so the trip lies well above VREF at every
-* corner. Past the trip RAMP opens the pull-up, which ends the crossover current and makes the
-* edge snap, and the hold rearms it.
-XOP1 RAMPK SS VDD VDD sg13_hv_pmos w=2u l=1u  $ L 1u limits the crossover current near the trip
-XOK OVPHOLD RAMP RAMPK VDD sg13_hv_pmos w=2u l=0.5u  $ opens once past the trip
+* OVP hold until the ramp is past VREF and the leg has headroom
+* A static NAND of the ramp and HEAD, with no latch, so OVPHOLD has one DC state for each input.
+* OVPHOLD follows VDD from the first volt of a supply ramp, because SS rests at VSS. The diode
+* under the SS input puts the trip near 1.8 V at every corner, far above VREF.
+XOP1 OVPHOLD SS VDD VDD sg13_hv_pmos w=2u l=1u  $ L 1u limits the crossover current near the trip
+XOH OVPHOLD HEAD VDD VDD sg13_hv_pmos w=2u l=0.5u  $ holds while the leg lacks headroom
 XON1 OVPHOLD SS NSRC VSS sg13_hv_nmos w=2u l=0.5u
-XOD NSRC NSRC VSS VSS sg13_hv_nmos w=2u l=0.5u  $ lifts the trip by one VT
-XOP2 RAMP OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=4u  $ weak, RAMP stays low while the supply rises and the latch flips gently
-XON2 RAMP OVPHOLD VSS VSS sg13_hv_nmos w=1u l=0.5u
-XOR RAMP HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u  $ rearms the pull-up during the hold
-XSL SS OVPHOLD VDD VDD sg13_hv_pmos w=0.35u l=4u  $ ties SS to VDD past the trip, which the operating point needs
-XCA RAMP VSS cap_cmim w=8u l=8u  $ 96 fF, holds RAMP low while a fast supply ramp lifts OVPHOLD
+XOD NSRC NSRC NHEAD VSS sg13_hv_nmos w=2u l=0.5u  $ lifts the trip by one VT
+XONH NHEAD HEAD VSS VSS sg13_hv_nmos w=2u l=0.5u  $ series switch, as wide as the input
 
 * Estimated wire loads
 Cw_alive ALIVE VSS 3f
@@ -56,9 +51,7 @@ Cw_vnd VND VSS 5f
 Cw_sd SD VSS 3f
 Cw_d D VSS 3f
 Cw_head HEAD VSS 3f
-Cw_gm GM VSS 1f
+Cw_nhead NHEAD VSS 1f
 Cw_ssm SSM VSS 1f
-Cw_ramp RAMP VSS 2f
-Cw_rampk RAMPK VSS 1f
 Cw_nsrc NSRC VSS 2f
 .ends narsen_start

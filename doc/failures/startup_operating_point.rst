@@ -18,9 +18,9 @@ start (SS at 0.5 V, FB following it) or before the hold lets go.
 Fix
 ---
 
-A weak pMOS ties SS to VDD once OVPHOLD has fallen, which gives the ramp node a conductance in
-the final state, and RAMP's pull-up is weak. With it, gmin stepping converges for ``hold`` and
-``idle`` at tt and for ``loop`` at tt and ff_hot. The ``loop`` deck at ss_cold still falls back
-to the transient operating point (rail at 0 V), so its margins are not valid. Check the line
-``operating point:`` of ``loop`` and the words "Transient op" in the run log of every deck that
-starts from an operating point.
+A weak pMOS that tied SS to VDD once OVPHOLD had fallen, with a weaker pull-up on RAMP, let gmin
+stepping converge for ``hold`` and ``idle`` at tt and for ``loop`` at tt and ff_hot, but ``loop``
+at ss_cold still fell back to the transient operating point. The tie and the latch are gone
+again. The cause lay in the hold's wait for the dummy I2 leg, which is described with its fix in
+"Operating point lost to the start-up sequencer". Check the line ``operating point:`` of ``loop``
+and the words "Transient op" in the run log of every deck that starts from an operating point.

@@ -1,22 +1,24 @@
-Slow supply ramp stopped at the hold's release at ss_cold
-=========================================================
+Slow supply ramp stopped at the leg check at ss_cold
+====================================================
 
 ``startup_slow`` (a 1 ms supply ramp) stops at ss_cold with "timestep too small" at about
 758 us, where VDD is 2.24 V, reported at the node SENSE. The same deck runs through at tt and
-ff_hot. A step of 0.1 us in place of 0.2 us, and two inverters that sharpen HOLD, both stopped at
-the same moment.
+ff_hot with no OVP edge. A step of 0.1 us in place of 0.2 us, and two inverters that sharpen
+HOLD, both stopped at the same moment.
 
 Cause
 -----
 
-At that moment the hold lets go of the follower gate and the clamp. CTRL climbs from 0 V
-toward the clamp level while the rail is still at 0 V, so the bench power stage turns on from
-zero current, the case in which the 1 ms ramp of the first circuit also stalled near 0.8 V of
-supply. The cause in the solver is not found yet.
+The moment is the one at which the dummy I2 leg gets its headroom, that is, where the copy of XM9
+in the leg turns on. When HOLD still waited for that leg, the follower gate and the clamp were
+released there too, so the release looked like the cause. Now HOLD waits for the reference loop
+alone, the follower is released near 1 V of supply, and the rail is at 0.77 V and rising when the
+deck stops at the same 758 us. The leg's check only releases OVPHOLD at that moment. A leg
+without the copy of XM9 ran through at ss_cold (with OVP edges at low supply, so it is no cure).
+The cause in the solver is not found yet.
 
 Fix
 ---
 
-None yet, so the row ``startup_ovp_1ms`` has no figure at ss_cold. Runs of the deck at tt and
-ff_hot give no OVP edge. If you work on it, save HOLD, CTRL, the follower gate and the pass gate
-around 758 us and compare a release that starts with the clamp enabled.
+None yet, so the row ``startup_ovp_1ms`` has no figure at ss_cold. If you work on it, save the
+nodes of the dummy leg (SD, the node below the copy of XM9, HEAD) and OVPHOLD around 758 us.
