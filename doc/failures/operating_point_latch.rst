@@ -55,11 +55,14 @@ let the hold go at 1.06 V of supply at tt, and OVP rose twice before the rail ca
 Fix
 ---
 
-HOLD now waits for ALIVE alone, so the follower gate, the clamp and the soft start are released
-as soon as the reference loop runs. The leg's check acts on the OVP hold instead, which is a
-static NAND of the SS detector and HEAD with no latch and no tie on SS. OVPHOLD only reaches the
-output inverters of the comparator, which rest in the same state on either side of the hold, so
-a late change of HEAD no longer moves the core.
+HOLD now waits for ALIVE alone, so the follower gate, the clamp and the soft start are released as
+soon as the reference loop runs. The leg's check acts on the OVP hold instead, which is a static
+NAND of the SS detector and HEAD with no latch and no tie on SS. OVPHOLD only reaches the output
+inverters of the comparator, which rest in the same state on either side of the hold, so a late
+change of HEAD no longer moves the core. With no latch to cut it, the gate carries a crossover
+current while SS passes its trip, so its pull-up on SS is weak (1 um by 4 um). A DC sweep of SS on
+the sequencer alone, with PBIAS 1 V below VDD, puts the trip at 1.58, 1.64 and 1.49 V and the peak
+current at 5.4, 2.4 and 8.9 uA (tt, ss_cold, ff_hot).
 
 With this sequencer every operating point of the probe converged by gmin stepping, at the three
 corners and in samples 1 to 20 at tt, for both loads (52 runs). The start-up rows keep their figures, because

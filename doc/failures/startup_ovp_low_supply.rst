@@ -18,10 +18,10 @@ while the supply rose, because RAMP charged faster than OVPHOLD, and only the ho
 Fix
 ---
 
-OVPHOLD is the output of the hold gate itself, with no buffer. Its pull-ups are 2 um by 1 um on
+OVPHOLD is the output of the hold gate itself, with no buffer. Its pull-ups are 1 um by 4 um on
 SS and 2 um by 0.5 um on HEAD, in parallel. SS rests at VSS while the supply rises, so OVPHOLD
-follows VDD from the first volt. A latch that once sharpened this gate is gone, because it broke the
-operating point (see "Operating point lost to the start-up sequencer"). The hold's pull-down in
+follows VDD from the first volt. A latch that once sharpened this gate is gone, because it broke
+the operating point (see "Operating point lost to the start-up sequencer"). The hold's pull-down in
 the comparator is 2 um wide, so it beats XIP1 and its series pMOS, and the gates on FLAG, which
 the supply couples up. The row counts OVP edges against half of the present supply from 0.6 V of
 supply on. Check ``ovp_edges_10us`` and ``ovp_edges_1us`` of ``startup`` after any change to the

@@ -12,10 +12,10 @@ Cause
 The moment is the one at which the dummy I2 leg gets its headroom, that is, where the copy of XM9
 in the leg turns on. When HOLD still waited for that leg, the follower gate and the clamp were
 released there too, so the release looked like the cause. Now HOLD waits for the reference loop
-alone, the follower is released near 1 V of supply, and the rail is at 0.77 V and rising when the
-deck stops at the same 758 us. The leg's check only releases OVPHOLD at that moment. A leg
-without the copy of XM9 ran through at ss_cold (with OVP edges at low supply, so it is no cure).
-The cause in the solver is not found yet.
+alone and falls near 1.1 V of supply, and the rail is at 0.77 V and rising when the deck stops at
+the same 758 us. In the last microsecond before the stop HEAD rises and OVPHOLD starts to fall,
+while TRIP rests high. A leg without the copy of XM9 ran through at ss_cold (with OVP edges at low
+supply, so it is no cure). The cause in the solver is not found yet.
 
 Fix
 ---
