@@ -39,7 +39,7 @@ XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 * A static NAND of the ramp and HEAD, with no latch, so OVPHOLD has one DC state for each input.
 * OVPHOLD follows VDD from the first volt of a supply ramp, because SS rests at VSS. The diode
 * under the SS input puts the trip between 1.4 and 1.7 V at every corner, far above VREF.
-XOP1 OVPHOLD SS VDD VDD sg13_hv_pmos w=1u l=4u  $ weak, limits the crossover current while SS passes the trip
+XOP1 OVPHOLD SS VDD VDD sg13_hv_pmos w=1u l=4u  $ weak, limits the crossover current past the trip
 XOH OVPHOLD HEAD VDD VDD sg13_hv_pmos w=2u l=0.5u  $ holds while the leg lacks headroom
 XON1 OVPHOLD SS NSRC VSS sg13_hv_nmos w=2u l=0.5u
 XOD NSRC NSRC NHEAD VSS sg13_hv_nmos w=2u l=0.5u  $ lifts the trip by one VT

@@ -65,7 +65,9 @@ the sequencer alone, with PBIAS 1 V below VDD, puts the trip at 1.58, 1.64 and 1
 current at 5.4, 2.4 and 8.9 uA (tt, ss_cold, ff_hot).
 
 With this sequencer every operating point of the probe converged by gmin stepping, at the three
-corners and in samples 1 to 20 at tt, for both loads (52 runs). The start-up rows keep their figures, because
+corners and in samples 1 to 20 at tt, for both loads (52 runs). The decks ``loop``, ``hold``,
+``idle`` and ``overshoot`` then ran at the three corners and in eight samples at each corner, 108
+runs, none of them with a transient operating point. The start-up rows keep their figures, because
 OVP stays held until the leg has headroom.
 
 If you change the sequencer, run the decks that start from the operating point (``loop``,
