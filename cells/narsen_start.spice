@@ -44,6 +44,7 @@ XOH OVPHOLD HEAD VDD VDD sg13_hv_pmos w=2u l=0.5u  $ holds while the leg lacks h
 XON1 OVPHOLD SS NSRC VSS sg13_hv_nmos w=2u l=0.5u
 XOD NSRC NSRC NHEAD VSS sg13_hv_nmos w=2u l=0.5u  $ lifts the trip by one VT
 XONH NHEAD HEAD VSS VSS sg13_hv_nmos w=2u l=0.5u  $ series switch, as wide as the input
+XCH NHEAD VSS cap_cmim w=8u l=8u  $ 96 fF, softens the fall of OVPHOLD when HEAD rises on a slow supply ramp
 
 * Estimated wire loads
 Cw_alive ALIVE VSS 3f
@@ -51,7 +52,6 @@ Cw_vnd VND VSS 5f
 Cw_sd SD VSS 3f
 Cw_d D VSS 3f
 Cw_head HEAD VSS 3f
-Cw_nhead NHEAD VSS 1f
 Cw_ssm SSM VSS 1f
 Cw_nsrc NSRC VSS 2f
 .ends narsen_start
