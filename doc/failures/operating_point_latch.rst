@@ -70,6 +70,11 @@ corners and in samples 1 to 20 at tt, for both loads (52 runs). The decks ``loop
 runs, none of them with a transient operating point. The start-up rows keep their figures, because
 OVP stays held until the leg has headroom.
 
+The margin is not large outside the corners. At tt and -20 C the probe of the idle circuit still
+fell back to the transient, with the rail at 0.63 V, while the 120 Ohm circuit converged, and the
+weaker SS pull-up alone (without the load on NHEAD that came later) lost the operating point of one
+trim deck at that temperature.
+
 If you change the sequencer, run the decks that start from the operating point (``loop``,
 ``hold``, ``idle``, ``overshoot``, ``ctrl_range``, ``trim``) with their samples, and search each
 run log for "Transient op". Keep every signal that the core sees a static function of the bias,
