@@ -15,13 +15,14 @@ Vea vdd vdd_ea 0
 Vout vdd vdd_out 0
 Vcmp vdd vdd_cmp 0
 Vtrim vdd vdd_trim 0
-Xdut vdd_iref vdd_ea vdd_out vdd_cmp vdd_trim 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0
+Vstart vdd vdd_start 0
+Xdut vdd_iref vdd_ea vdd_out vdd_cmp vdd_trim vdd_start 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0
 + fb fb rstr rstr narsen_core
 .option method=gear reltol=1e-4
 
 .control
 save v(rail) v(ctrl) v(ovp) v(vdd) v(fb) v(xdut.xout.gate) i(vdd)
-save i(viref) i(vea) i(vout) i(vcmp) i(vtrim)
+save i(viref) i(vea) i(vout) i(vcmp) i(vtrim) i(vstart)
 save v(xpower.drain) v(xpower.source) @n.xpower.xmdrv.nsg13_hv_nmos[vdss]
 tran 20n 115u 0 20n
 
@@ -38,6 +39,7 @@ meas tran idd_ea avg i(vea) from=50u to=58u
 meas tran idd_out avg i(vout) from=50u to=58u
 meas tran idd_cmp avg i(vcmp) from=50u to=58u
 meas tran idd_trim avg i(vtrim) from=50u to=58u
+meas tran idd_start avg i(vstart) from=50u to=58u
 meas tran vdd_v avg v(vdd) from=50u to=58u
 meas tran drain_v avg v(xpower.drain) from=50u to=58u
 meas tran source_v avg v(xpower.source) from=50u to=58u
@@ -71,11 +73,13 @@ let idd_ea_ua = idd_ea * 1e6
 let idd_out_ua = idd_out * 1e6
 let idd_cmp_ua = idd_cmp * 1e6
 let idd_trim_ua = idd_trim * 1e6
+let idd_start_ua = idd_start * 1e6
 echo "idd_iref_ua = $&idd_iref_ua"
 echo "idd_ea_ua = $&idd_ea_ua"
 echo "idd_out_ua = $&idd_out_ua"
 echo "idd_cmp_ua = $&idd_cmp_ua"
 echo "idd_trim_ua = $&idd_trim_ua"
+echo "idd_start_ua = $&idd_start_ua"
 echo "rail_v = $&rail_v"
 echo "ctrl_v = $&ctrl_v"
 echo "gate_headroom_v = $&gate_headroom_v"
