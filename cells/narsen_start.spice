@@ -12,9 +12,9 @@ XBP VND PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA like I1 at mi
 XBN VND VND VSS VSS sg13_hv_nmos w=1u l=8u  $ density of the trim diode and its I1/I2 copies
 
 * Dummy of the I2 leg
-* The diode runs at the density of XM7 in regulation and the switch at that of XM9, so the leg needs
-* at least the headroom of the real one.
-XLD SD SD VDD VDD sg13_hv_pmos w=0.8u l=5u  $ 0.5 uA at XM7's 0.6 uA/um
+* The diode runs denser than XM7 in regulation and the switch at the density of XM9, so the leg
+* needs at least the headroom of the real one.
+XLD SD SD VDD VDD sg13_hv_pmos w=0.8u l=5u  $ 0.5 uA at 0.6 uA/um, denser than XM7's 0.43 uA/um
 XLS D VSS SD VDD sg13_hv_pmos w=0.35u l=0.5u  $ density of XM9 at 1.5 uA
 XLN D VND VSS VSS sg13_hv_nmos w=1u l=8u  $ copy of XBN, as XNI2 copies the trim diode
 

@@ -2,14 +2,16 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, and a second
-review added the light-load case R2-1. Each finding below names the failing case, its severity,
-the fix that the circuit or bench carries, and the test or run that covers it.
+review added the light-load case R2-1. The first circuit was then read as netlists and
+waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3-10. Each
+finding below names the failing case, its severity, the fix that the circuit or bench carries,
+and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from ``signoff sim`` on the schematic of the five
-leaves (estimated wire loads, no extraction), one bench at one corner, at tt (3.3 V, 27 C),
-ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The CI run that
-followed gave the same figures. No result here comes from the model or from an extracted
-layout, because neither exists yet.
+Unless a line says otherwise, a result comes from the CI run of revision 070e532 (``signoff
+run`` on the schematic of the six leaves, estimated wire loads, no extraction), at tt (3.3 V,
+27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
+that order. No result here comes from the model or from an extracted layout, because neither
+exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,21 +26,27 @@ layout, because neither exists yet.
      - A 200 mV step diverts most of the follower current, FB jumps and is still 18 mV off
        after 100 ns with a 5 MHz amplifier.
      - serious
-     - Amplifier GBW near 10 MHz, wide weak-inversion follower (24 um), hold counted from the
-       edge.
-     - ``hold``: ``fb_hold_us`` 3.25 / 3.95 / 2.77 us, ``fb_settle_ns`` 153 / 147 / 161 ns,
-       ``fb_peak_mv`` 25.9 / 23.3 / 30.5 mV (tt / ss_cold / ff_hot). ``loop``: crossover at the
-       amplifier input 8.4 / 8.6 / 7.5 MHz. With the follower at its lowest current the block
-       bench ``amp_loop`` gives 4.5 / 5.4 / 3.3 MHz, short of the budget, and the shortfall is
-       listed in ``signoff/pending``.
+     - Wide weak-inversion follower (24 um), hold counted from the edge. The amplifier's GBW
+       was left as it is: with the follower at its lowest current the block bench ``amp_loop``
+       gave 4.5 / 5.4 / 3.3 MHz on the first circuit, short of the plan's 10 MHz at tt and
+       6 MHz at ss_cold. The hold was shown instead, at the three corners and on the eight
+       mismatch samples.
+     - ``hold``: ``fb_hold_us`` 4.995 / 4.995 / 4.995 us (the run length, so FB stays within 3 mV
+       once back), ``fb_settle_ns`` 208.5 / 215.6 / 216.9 ns, ``fb_peak_mv`` 26.6 / 24.2 / 30.8 mV.
+       ``signoff sim signoff/narsen.toml hold --corner tt --samples 8``: ``fb_hold_us`` 4.995 us in
+       every sample, settling in 202 to 213 ns. On the first circuit FB left the band at the release
+       at ff_hot (2.77 us). ``loop``: crossover at the amplifier input 8.4 / 8.6 / 7.5 MHz.
    * - B2
      - Weak-inversion mirrors put the release ratio outside 0.25 ± 0.04 in about 14% of samples.
      - serious
-     - M7/M8 and M10/M11 at gm/ID near 4, 50 um² each from two separate instances, M10 and
-       M11 cascoded from one bias.
-     - ``release_ratio_mc`` on the schematic (eight seeds at tt, CI): 0.2103 to 0.2946, one
-       sample outside, so the mirror offset is about 67 nA rms against the 40 nA budget. Listed
-       in ``signoff/pending``. The drawn core is not built yet.
+     - M10/M11 at gm/ID 8, 208 um² a side from two 10.4/10 um instances, hanging straight from
+       CTRL (see R3-9). M7/M8 at gm/ID 5, 98 um² a side from two 7/7 um instances. The
+       replica's cascode sits at a fixed level, and a catch keeps the replica in saturation
+       after the trip (``doc/failures/sink_gate_kick.rst``).
+     - ``release_ratio_mc`` (eight seeds at tt, CI): 0.2357 to 0.2667, mean 0.249 and sigma 0.010,
+       every sample inside the window. Block bench ``cmp_static``, 30 seeds at tt: ratio sigma
+       0.0111 against the 0.013 target (``doc/mismatch.rst``). The first circuit gave 0.2103 to
+       0.2946 (sigma 0.025). The drawn core is not built yet.
    * - B3
      - A loop break at CTRL measures the amplifier's local loop, not the regulation loop.
      - serious
@@ -50,24 +58,24 @@ layout, because neither exists yet.
      - The dynamic trip shift uses up the downward trim range.
      - serious
      - DAC law IREF (24 + code)/40, range -48 to +45 mV.
-     - ``trim``: midscale trip 129.1 mV (9.1 mV above the static 120 mV), code 13, trip after
-       trim 118.9 to 120.4 mV. The model at codes 0, 16 and 31 is not built yet.
+     - ``trim``: midscale trip 134.9 mV at tt, code 12 at the three corners (11 to 13 across the
+       samples), trip after trim 122.4 / 121.9 / 122.4 mV. The model at codes 0, 16 and 31 is not
+       built yet.
    * - B5
      - A linear trim search of 38 transients breaks CI's time budget.
      - serious
      - Each step is its own transient; a search brackets ±4 mV and halves to 0.25 mV.
      - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. In the CI
-       run of the final revision (schematic) a trim run takes 19 transients, 179 s at tt and
-       203 s at ss_cold on one core, and up to 21 transients and 300 s across the mismatch
-       samples. The time for
-       the extracted core is not recorded yet.
+       run of the final revision (schematic) a trim run takes 19 to 21 transients,
+     - 179 s at tt and 228 s at ss_cold on one core, and 144 to 222 s across the mismatch samples.
+       The time for the extracted core is not recorded yet.
    * - O1
      - A simple OTA cannot reach the string pMOS gate, and IREF settles near 10 uA.
      - serious
      - Symmetrical OTA with a pMOS pair and a pMOS output mirror, start-up kick on PBIAS.
      - ``startup``: IREF 2.000 / 1.831 / 2.188 uA (0.6 V over the string at each corner),
-       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.05 / 0.91 / 1.11 us,
-       ``iref_pm_deg`` 76.9 / 74.2 / 79.9 deg.
+       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.05 / 0.66 / 1.13 us,
+       ``iref_pm_deg`` 79.3 / 77.1 / 81.7 deg.
    * - O2
      - FB steps about 30 mV at the edge (the fault of B1).
      - serious
@@ -87,10 +95,11 @@ layout, because neither exists yet.
    * - O5
      - The supply budget leaves out the bias branches.
      - minor
-     - The branches are counted in the block table.
-     - ``function``: ``idd_ua`` 22.6 uA at tt (20.7 at ss_cold, 24.6 at ff_hot). The current of
-       each leaf is not printed yet, because the top cell has no probe in each feed. Listed in
-       ``signoff/pending``.
+     - The branches are counted in the block table. The core takes one supply pin per leaf,
+       which the top cell ties, so ``function`` feeds each leaf through its own probe.
+     - ``function``: ``idd_ua`` 25.7 / 23.9 / 28.0 uA (tt / ss_cold / ff_hot). At tt the leaves draw
+     - 3.10 uA (narsen_iref), 4.00 uA (narsen_ea), 4.10 uA (narsen_out), 12.09 uA (narsen_cmp), 0.71
+       uA (narsen_trim) and 1.73 uA (narsen_start).
    * - L1
      - As O1, found at every corner.
      - serious
@@ -101,13 +110,16 @@ layout, because neither exists yet.
      - serious
      - Slow current triangle into CTRL with the loop closed, 0.5 uA/ms through each threshold.
      - Unit test: 0.25 from a synthetic 2.0 uA rise and 0.5 uA fall, failure with the edges
-       swapped. ``trim``: ``release_ratio`` 0.244 / 0.249 / 0.240.
+       swapped. ``trim``: ``release_ratio`` 0.2549 / 0.2559 / 0.2537.
    * - L3
      - Sink and replica see different drain voltages, and the trip moves with load.
      - serious
-     - M10/M11 cascoded from one bias, M8 cascoded to M7's VSG, CTRL range 0.45 to 1.4 V.
-     - The sweep of CTRL from 0.45 to 1.4 V by the bench load at three corners has not been
-       run yet. Listed in ``signoff/pending``.
+     - M8 cascoded to M7's VSG. The sink hangs straight from CTRL (no cascode fits under
+       CTRL's floor, R3-9), so the sinks are long (L = 10 um) and the replica's drain is held
+       near 0.8 V. CTRL is moved by a DC offset in the bench power stage (R3-8).
+     - ``ctrl_range`` (own row ``ctrl_range_trip``, at most 3 mV): the static trip moves
+     - -2.31 / -2.54 / -1.87 mV with CTRL at its floor and +0.45 / +0.24 / +0.69 mV at 1.4 V. The
+       release ratio reads 0.239 / 0.237 / 0.242 at the floor and 0.258 / 0.258 / 0.258 at 1.4 V.
    * - L4
      - A static model misses the step-measured trip by the dynamic shift.
      - serious
@@ -134,3 +146,88 @@ layout, because neither exists yet.
      - ``idle`` (own row ``no_trip_60mv_idle``): no OVP edge, CTRL at least 0.431 / 0.432 /
        0.429 V. A copy with the clamp's output device disconnected, run once at tt, let CTRL
        fall to 0 V and latched OVP high, so the case held for the plan.
+   * - R3-1
+     - OVP is high while VDD ramps (0.66 to 1.4 V on a 10 us ramp, 0.98 to 2.52 V on 1 us, two
+       windows on 1 ms).
+     - minor, in a product serious
+     - A dummy of the I2 leg (a diode denser than XM7, a copy of XM9 and a copy of the trim
+       sink) checks the legs' headroom. OVP is held low (OVPHOLD into the first inverter of
+       the comparator, made a NOR) until the soft-start ramp is past about 1.5 V and the
+       dummy leg carries half its current.
+     - ``startup``: no OVP edge on 1 us and 10 us supply ramps; ``startup_slow``: no OVP edge
+       on a 1 ms ramp (own rows ``startup_ovp_1us`` and ``startup_ovp_1ms``), 0 at every corner.
+   * - R3-2
+     - The sinks run in their linear region (VDS 0.25 V against vdss 0.36 V at tt), so the
+       cascodes' and bias chains' threshold errors reach the compared currents.
+     - serious
+     - As B2 and R3-9. The matched pairs and their copies have VDS at least 0.1 V over vdss in
+       regulation and at least 50 mV at CTRL's floor.
+     - ``trim`` prints VDS less vdss at the rising threshold: XM10A 0.97 / 1.09 / 0.81 V, XM11A 0.57
+       / 0.65 / 0.46 V, XM7A 0.76 / 0.86 / 0.64 V, XM8A 0.80 / 0.89 / 0.66 V (tt / ss_cold /
+       ff_hot). ``ctrl_range`` at the floor: XM10A 0.247 / 0.265 / 0.214 V. ``release_ratio_mc`` and
+       the 30-seed run as B2.
+   * - R3-3
+     - Beyond the sink (about 240 mV) the follower cuts off and CINT's current lifts CTRL, so
+       the rail moves the wrong way (1.20 to 1.59 V and then 0.34 V on a 400 mV step at tt).
+     - serious
+     - A pull-down on CTRL in ``narsen_out``: a quarter-size replica follower from the same
+       gate runs into its own 75 nA sink and sets LEVEL, where CTRL would sit with the
+       follower at 0.3 uA. A pMOS pair mirrors the excess of CTRL over LEVEL eight times onto
+       CTRL. The replica runs from VDD, so it takes none of CINT's current.
+     - ``overshoot`` (own rows): rail rise after a 400 mV step 19.3 / 19.7 / 19.8 mV (at most 50),
+       rail back within 3 mV of 1.2 V 12.9 / 12.7 / 12.6 us after a 10 to 5 mA release (at most
+       20). The pull-down carries under 0.1 nA in regulation at every corner, and ``signoff
+       sim`` of ``trim`` at tt gave the same trip, ratio and delay with and without it.
+   * - R3-4
+     - With VREF late the reference loop sits weakly on, the kick never fires, and the rail
+       overshoots to 1.55 / 1.39 / 1.83 V.
+     - serious
+     - The kick on PBIAS senses the OTA's reference side only and runs through an nMOS whose
+       gate is VREF, so it fires only while VREF is present and the loop is not. Until the
+       reference loop runs, HOLD holds the follower gate low and disables the clamp, then
+       releases into a soft start: 0.25 uA into 5 pF lifts SS at about 50 mV/us, and a
+       second input beside XM2 lets the lower of VREF and SS lead the amplifier.
+     - ``startup`` (own rows ``startup_late_ref_1us`` and ``startup_late_ref_10us``, at most
+       60 mV): with VREF 20 us after the supply, rising in 1 us and in 10 us, the rail peaks
+       39.7 / 38.7 / 32.8 (1 us) and 39.7 / 38.7 / 32.5 (10 us) mV over 1.2 V.
+   * - R3-5
+     - On a 1 ms ramp OVP's second window (1.81 to 2.05 V at tt) outlives the reference
+       current, because the I1 and I2 legs have no headroom yet.
+     - serious
+     - As R3-1: the OVP hold waits for the dummy leg.
+     - ``startup_slow`` (own row ``startup_ovp_1ms``): 0 at every corner.
+   * - R3-6
+     - A hold on CTRL releases into an overshoot, because the follower gate sits near 3.1 V.
+     - serious
+     - As R3-4: the hold acts on the follower gate and the clamp, and releases into the soft
+       start. The hold waits for the reference loop only, because a hold that also waits for
+       the dummy leg broke the DC operating point (``doc/failures/operating_point_latch.rst``).
+     - As R3-4, and the 1 us supply ramp of ``startup``.
+   * - R3-7
+     - A pull-down enabled from the follower gate's level acts about 0.5 us late.
+     - serious
+     - The pull-down of R3-3 compares CTRL with the replica's source, so it follows the
+       follower's current within tens of nanoseconds.
+     - As R3-3 (the row allows a 50 mV rise).
+   * - R3-8
+     - No resistive load brings CTRL to its floor.
+     - serious
+     - The bench power stage takes a DC offset in series with the driver gate (parameter
+       ``offset``, 0 by default), and ``ctrl_range`` moves CTRL from its floor to 1.4 V at
+       120 Ohm and reads the static trip from the slow current triangle.
+     - As L3. The step trip at 60 / 120 / 240 Ohm reads 123.1 / 122.4 / 121.6 mV at tt, 133.4 /
+       121.9 / 121.4 mV at ss_cold and 123.4 / 122.4 / 121.4 mV at ff_hot. The 60 Ohm figure at
+       ss_cold lies above the window and is listed in ``signoff/pending``.
+   * - R3-9
+     - Neither headroom route fits: sinks at gm/ID 8 under a cascode need 0.49 to 0.54 V at
+       ff_hot, above the 0.43 V floor and idle CTRL.
+     - serious
+     - The sink hangs straight from CTRL at gm/ID 8, so its margin at the floor is CTRL less
+       one vdss (``doc/failures/sink_headroom.rst``). The clamp is left where it is.
+     - ``idle`` (own row ``idle_clamp_off``, at most 10 nA): the clamp's current in idle
+       regulation is 1.8e-5 / 3.9e-8 / 0.063 nA, idle CTRL 0.664 / 0.783 / 0.472 V. Margins as R3-2.
+   * - R3-10
+     - A kick on low string current fights the OTA while VREF is absent.
+     - minor
+     - As R3-4: the kick needs VREF on its gate.
+     - As R3-4.

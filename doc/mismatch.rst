@@ -59,23 +59,26 @@ Whole circuit
 the eight fixed mismatch samples at tt, with the release ratio from the slow current triangle
 in the closed loop.
 
-The eight samples at tt, on the schematic, gave:
+The eight samples at tt, on the schematic, in the CI run of revision 070e532 (which adds the
+pull-down on CTRL, the replica catch and the start-up sequencer to the sizes above, and so draws
+other mismatch values than earlier runs), gave:
 
 ======  ====  ===============  =============
 Sample  Code  Trip after trim  Release ratio
 ======  ====  ===============  =============
-1       11    122.625 mV       0.2608
-2       11    121.375 mV       0.2679
-3       11    119.625 mV       0.2684
-4       11    121.375 mV       0.2822
-5       11    119.875 mV       0.2528
-6       12    122.375 mV       0.2461
-7       11    119.625 mV       0.2685
-8       12    121.875 mV       0.2570
+1       13    119.875 mV       0.2357
+2       11    120.125 mV       0.2399
+3       12    120.875 mV       0.2512
+4       13    122.625 mV       0.2478
+5       12    121.125 mV       0.2533
+6       11    119.375 mV       0.2560
+7       12    121.625 mV       0.2439
+8       11    121.875 mV       0.2667
 ======  ====  ===============  =============
 
-Every sample lies inside the window of 0.21 to 0.29. The eight ratios have a mean of 0.263 and
-a sigma of 0.011, and the same run gave 0.2548 without mismatch. The whole-circuit sigma rests
+Every sample lies inside the window of 0.21 to 0.29. The eight ratios have a mean of 0.249 and
+a sigma of 0.010, and the same run gave 0.2549 without mismatch. The whole-circuit sigma rests
 on eight samples only, which fix a sigma to about ±30 %. It is also taken at the trimmed code
-(11 or 12), where both thresholds are about 12 % smaller than at midscale, so the same offset
-moves the ratio more.
+(11 to 13), where both thresholds are about 12 % smaller than at midscale, so the same offset
+moves the ratio more. An earlier ``signoff sim`` run of the same sizes, before the pull-down,
+the catch and the sequencer were added, gave 0.2461 to 0.2822 (mean 0.263, sigma 0.011).
