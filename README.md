@@ -2,6 +2,8 @@
 
 Narsen is a trimmed dynamic over-voltage monitor for the 1.2 V core rail of an accelerator chip, on IHP SG13G2. It watches the rail through the regulator's own error amplifier. The amplifier integrates on CINT, which runs from FB to the amplifier output CTRL, so FB stays at the 0.6 V reference and an overshoot ΔV at the top of the divider pushes ΔV/R1 through CINT into CTRL. The output stage is an nMOS source follower with a fixed sink, so the follower's drain current drops by that amount. The comparator mirrors the follower's drain current, adds the trimmed reference currents I1 and I2, and compares the sum with a replica of the sink. OVP rises when ΔV/R1 exceeds I1 + I2 and falls when it drops below I1, because I2 is switched off while OVP is high. With R1 = 60 kOhm and I1 + I2 = 2 uA the trip is a 120 mV overshoot, and every current is a copy of 0.6 V across five R1 units, so the threshold tracks the resistors.
 
+Beyond about 240 mV the overshoot current exceeds the sink and the follower cuts off. A pull-down on CTRL, driven from a replica of the follower, then takes over, so the loop never drives the rail the wrong way. At power-up the start-up sequencer `narsen_start` holds the follower gate low and the clamp off until the reference current is up, releases the amplifier into a soft start, and holds OVP low until the comparator's reference legs have their headroom, whatever the order of VDD and VREF.
+
 Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on one 3.0 to 3.6 V supply, from -20 to 105 C.
 
 ```
@@ -11,6 +13,7 @@ Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim ca
             VSS                    │                                  │
  VREF ──► [IREF: symmetrical OTA, pMOS, 5 x R1 string] ── PBIAS ──► EA, OUT, CMP, TRIM
  follower drain = SNS ──► [CMP: M7 diode + I1 + switched I2, cascoded M8 vs cascoded M11, inverter] ──► OVP
+ PBIAS, VREF ──► [START: reference alive, dummy I2 leg, soft-start ramp] ── HOLD, SS, OVPHOLD ──► OUT, EA, CMP
                           [TRIM: 5-bit DAC from PBIAS, 1:3 split] ── I1, I2 ──┘
 ```
 
@@ -28,36 +31,51 @@ Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim ca
 
 ## Results
 
-The figures below come from the CI run of the final revision (`.ci/run` in a fresh clone, which runs `signoff run` on the schematic: the five transistor leaves with estimated wire loads, no extraction) on 2026-12-24. An earlier CI run gave the same figures. The same figures came from `signoff sim` runs of each bench at each corner before it. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model or from an extracted layout yet. That run ended SIGNOFF OPEN, and what it missed stands in `signoff/pending`.
+The figures below come from the CI run of revision 070e532 (`.ci/run` in a fresh clone, which runs `signoff run` on the schematic: the six transistor leaves with estimated wire loads, no extraction) on 2026-12-25. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model or from an extracted layout yet. That run ended SIGNOFF OPEN, and what it missed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Rising trip after trim | 108 to 132 mV | 119.9 mV | 120.4 mV | 118.9 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.244 | 0.249 | 0.240 |
-| Delay from a 200 mV step | at most 500 ns | 89 ns | 90 ns | 91 ns |
+| Rising trip after trim | 108 to 132 mV | 122.4 mV | 121.9 mV | 122.4 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.255 | 0.256 | 0.254 |
+| Delay from a 200 mV step | at most 500 ns | 118 ns | 119 ns | 123 ns |
 | OVP edges for a 60 mV step | 0 | 0 | 0 | 0 |
 | Function (regulates, ignores 60 mV, trips on 200 mV, releases) | 1 | 1 | 1 | 1 |
-| Supply current in regulation | at most 35 uA at tt | 22.6 uA | 20.7 uA | 24.6 uA |
+| Supply current in regulation | at most 35 uA at tt | 25.7 uA | 23.9 uA | 28.0 uA |
 | Regulation loop phase margin | at least 55 deg | 72.8 deg at 84 kHz | 76.3 deg at 69 kHz | 69.5 deg at 99 kHz |
-| Phase margin at the amplifier input | at least 55 deg | 71.4 deg at 8.3 MHz | 78.0 deg at 8.6 MHz | 63.7 deg at 7.5 MHz |
-| Reference-current loop phase margin | at least 55 deg | 76.9 deg | 74.2 deg | 79.9 deg |
-| FB held within 3 mV after a 200 mV step | at least 2 us | 3.25 us | 3.95 us | 2.77 us |
-| Reference current settled after the ramp | at most 50 us | 1.05 us | 0.91 us | 1.11 us |
-| Trip at midscale before trim (reported) | none | 129.1 mV | 129.1 mV | 129.1 mV |
-| No OVP for a 60 mV step at idle load (own row) | 0 | 0 | 0 | 0 |
+| Phase margin at the amplifier input | at least 55 deg | 68.1 deg at 8.4 MHz | 74.8 deg at 8.6 MHz | 60.3 deg at 7.5 MHz |
+| Reference-current loop phase margin | at least 55 deg | 79.3 deg | 77.1 deg | 81.7 deg |
+| FB held within 3 mV after a 200 mV step | at least 2 us | 5.0 us | 5.0 us | 5.0 us |
+| Reference current settled after the ramp | at most 50 us | 1.05 us | 0.66 us | 1.13 us |
+| Trip at midscale before trim (reported) | none | 134.9 mV | 134.6 mV | 135.1 mV |
 | Model trip against the transistors | within 3 mV | not built | not built | not built |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| No OVP for a 60 mV step at idle load | 0 | 0 | 0 | 0 |
+| Clamp current in idle regulation | at most 10 nA | 0.00002 nA | 0.00000004 nA | 0.063 nA |
+| Static trip shift with CTRL at its floor or at 1.4 V | at most 3 mV | 2.31 mV | 2.54 mV | 1.87 mV |
+| Rail rise after a 400 mV step | at most 50 mV | 19.3 mV | 19.7 mV | 19.8 mV |
+| Rail back within 3 mV after a 10 to 5 mA release | at most 20 us | 12.9 us | 12.7 us | 12.6 us |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.8 mV |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.5 mV |
+| OVP edges on a 1 us supply ramp | 0 | 0 | 0 | 0 |
+| OVP edges on a 1 ms supply ramp | 0 | 0 | 0 | 0 |
+
+FB stays within 3 mV for the whole 5 us run after it has settled (208, 216 and 217 ns after the edge). In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 12.09 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.73 uA (`narsen_start`).
 
 Mismatch runs eight fixed seeds at tt, on the schematic, in the same CI run:
 
 | Row | Limit | Eight samples |
 |---|---|---|
-| Rising trip after trim | 108 to 132 mV | 119.1 to 121.9 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.2103 to 0.2946, one sample outside (pending) |
-| Delay from a 200 mV step | at most 500 ns | 88.5 to 90.5 ns |
+| Rising trip after trim | 108 to 132 mV | 119.4 to 122.6 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.236 to 0.267 |
+| Delay from a 200 mV step | at most 500 ns | 115.5 to 118.9 ns |
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
-| Trip at midscale before trim (reported) | none | 109.6 to 146.7 mV |
+| Trip at midscale before trim (reported) | none | 129.1 to 137.4 mV |
 
-The trim code after the search is 13 at the three corners and 11 to 16 across the samples. In the CI run of the final revision a trim run took 19 to 21 transients and 170 to 300 s on one core (179 s at tt and 203 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 118.9 to 120.4 mV.
+The trim code after the search is 12 at the three corners and 11 to 13 across the samples. A trim run took 19 to 21 transients and 144 to 228 s on one core (179 s at tt and 228 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 121.6 to 122.9 mV. With the code held, the step trip at 60 Ohm reads 133.4 mV at ss_cold, above the window, and this stands in `signoff/pending`.
 
 ## Use
 
@@ -71,7 +89,7 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The whole run took 8.2 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The whole run took 14.3 minutes on 8 cores.
 
 `make crossings` runs each block bench under `benches/blocks/` at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, slow and hot, fast and cold, and the passives against typical transistors). It is not part of CI.
 
