@@ -13,8 +13,8 @@ Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim ca
             VSS                    │                                  │
  VREF ──► [IREF: symmetrical OTA, pMOS, 5 x R1 string] ── PBIAS ──► EA, OUT, CMP, TRIM
  follower drain = SNS ──► [CMP: M7 diode + I1 + switched I2, cascoded M8 vs cascoded M11, inverter] ──► OVP
- PBIAS, VREF ──► [START: reference alive, dummy I2 leg, soft-start ramp] ── HOLD, SS, OVPHOLD ──► OUT, EA, CMP
                           [TRIM: 5-bit DAC from PBIAS, 1:3 split] ── I1, I2 ──┘
+ PBIAS, VREF ──► [START: reference alive, dummy I2 leg, soft-start ramp] ── HOLD, SS, OVPHOLD ──► OUT, EA, CMP
 ```
 
 ## Pins
