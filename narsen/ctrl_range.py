@@ -1,12 +1,10 @@
 """Static trip across the range of CTRL"""
-import os
 import sys
 import time
-from pathlib import Path
 
 from .search import find_trip
-from .spice import MIDSCALE, Bench, SimulationError, nominal_header
-from .trim import (EXPECTED_SHIFT_MV, TARGET_MV, code_for, log, release, step_sources, trips,
+from .spice import SimulationError
+from .trim import (TARGET_MV, benches, log, midscale_code, release, step_sources, trips,
                    with_power)
 
 R1 = 60e3
@@ -42,19 +40,10 @@ def step_trip(bench, code, vdd, load):
 
 def main():
     start = time.time()
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/ctrl_range"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    nominal = Bench(folder / "nominal", nominal_header(header), netlist)
-    corner = Bench(folder / "corner", header, netlist)
+    vdd, nominal, corner = benches("build/ctrl_range")
 
     # Find the code by one midscale search at 27 C and 3.3 V
-    log("searching the trip at midscale, 27 C, 3.3 V")
-    untrimmed, _ = find_trip(lambda s: trips(nominal, MIDSCALE, s, 3.3),
-                             TARGET_MV + EXPECTED_SHIFT_MV)
-    code = code_for(untrimmed)
-    log(f"untrimmed trip {untrimmed:.2f} mV, code {code}")
+    _, code = midscale_code(nominal)
 
     # Place CTRL by the driver offset
     # Keep the floor at the clamp level or above, because the clamp holds CTRL there.

@@ -158,21 +158,31 @@ def release(bench, code, vdd, power="", name="release"):
     return {"ratio": ratio, "rise": rise, "fall": fall, "ctrl": ctrl, "margins": margins}
 
 
-def main():
-    start = time.time()
+def benches(default_folder):
+    """Supply and benches at 27 C and 3.3 V and at the corner, from signoff's environment."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
     vdd = float(os.environ["SIGNOFF_VDD"])
     nominal = Bench(folder / "nominal", nominal_header(header), netlist)
     corner = Bench(folder / "corner", header, netlist)
+    return vdd, nominal, corner
 
-    # Search at midscale, 27 C and 3.3 V
+
+def midscale_code(nominal):
+    """Trip at midscale, 27 C and 3.3 V, and the code that the DAC law gives for it."""
     log("searching the trip at midscale, 27 C, 3.3 V")
     untrimmed, _ = find_trip(lambda s: trips(nominal, MIDSCALE, s, 3.3),
                              TARGET_MV + EXPECTED_SHIFT_MV)
     code = code_for(untrimmed)
     log(f"untrimmed trip {untrimmed:.2f} mV, code {code}")
+    return untrimmed, code
+
+
+def main():
+    start = time.time()
+    vdd, nominal, corner = benches("build/trim")
+    untrimmed, code = midscale_code(nominal)
 
     # Check the programmed code one step either side
     low = trips(nominal, code, TARGET_MV - LSB_MV, 3.3)
