@@ -4,8 +4,7 @@ import time
 
 from .search import find_trip
 from .spice import SimulationError
-from .trim import (TARGET_MV, benches, log, midscale_code, release, step_sources, trips,
-                   with_power)
+from .trim import TARGET_MV, benches, log, midscale_code, release, step_sources, trips
 
 R1 = 60e3
 FLOOR_V = 0.45
@@ -25,16 +24,7 @@ def operating_point(bench, code, vdd):
 
 def step_trip(bench, code, vdd, load):
     """Rising trip of the step search at another load of the power stage."""
-    base = bench.deck
-
-    def deck(*args, **kwargs):
-        return with_power(base(*args, **kwargs), f"rload={load}")
-
-    bench.deck = deck
-    try:
-        trip, _ = find_trip(lambda s: trips(bench, code, s, vdd), TARGET_MV)
-    finally:
-        bench.deck = base
+    trip, _ = find_trip(lambda s: trips(bench, code, s, vdd, f"rload={load}"), TARGET_MV)
     return trip
 
 

@@ -56,7 +56,7 @@ class Bench:
         self.netlist = Path(netlist).resolve()
         self.count = 0
 
-    def deck(self, title, code, sources, analysis, saves):
+    def deck(self, title, code, sources, analysis, saves, power=""):
         return "\n".join([
             f"{title}",
             self.header,
@@ -66,7 +66,7 @@ class Bench:
             code_params(code),
             sources,
             f".include {ROOT / 'benches/fixture.spice'}",
-            "Xpower ctrl rail vin 0 power_stage",
+            f"Xpower ctrl rail vin 0 power_stage {power}".rstrip(),
             "Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen",
             OPTIONS,
             ".control",

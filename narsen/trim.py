@@ -45,10 +45,10 @@ def check_regulation(vectors, vdd):
                               f"OVP {ovp[0]:.2f} V")
 
 
-def step_run(bench, code, step_mv, vdd):
+def step_run(bench, code, step_mv, vdd, power=""):
     text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code,
                       step_sources(step_mv, vdd), f"tran 1n {STEP_AT + STEP_RUN}",
-                      "v(ovp) v(rail)")
+                      "v(ovp) v(rail)", power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)
     check_regulation(vectors, vdd)
     return vectors
@@ -58,8 +58,8 @@ def ovp_edges(vectors, vdd):
     return measure.count_edges(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
 
 
-def trips(bench, code, step_mv, vdd):
-    tripped = ovp_edges(step_run(bench, code, step_mv, vdd), vdd) > 0
+def trips(bench, code, step_mv, vdd, power=""):
+    tripped = ovp_edges(step_run(bench, code, step_mv, vdd, power), vdd) > 0
     log(f"code {code}, step {step_mv:.2f} mV: {'trips' if tripped else 'no trip'}")
     return tripped
 
@@ -100,13 +100,6 @@ def quantity(device, kind, name):
     return f"@n.xdut.xcore.xcmp.{device}.nsg13_hv_{kind}[{name}]"
 
 
-def with_power(text, power):
-    """Deck with parameters added to the bench power stage."""
-    if not power:
-        return text
-    return text.replace("power_stage\n", f"power_stage {power}\n", 1)
-
-
 def device_vector(vectors, name):
     # ngspice writes a saved device quantity as v(@n...), so accept both names.
     return vectors[name] if name in vectors else vectors[f"v({name})"]
@@ -139,9 +132,10 @@ def release(bench, code, vdd, power="", name="release"):
     # ones moves with any change of the deck.
     for attempt, step in enumerate(RELEASE_MAX_STEPS):
         analysis = f"save {saves}\ntran {step:.3g} {table[-1, 0]:.9g} 0 {step:.3g}"
-        text = bench.deck(f"narsen release triangle code {code}", code, sources, analysis, saves)
+        text = bench.deck(f"narsen release triangle code {code}", code, sources, analysis, saves,
+                          power)
         try:
-            vectors = bench.run(name, with_power(text, power), timeout=900)
+            vectors = bench.run(name, text, timeout=900)
             break
         except TimestepError:
             if attempt == len(RELEASE_MAX_STEPS) - 1:

@@ -34,10 +34,12 @@ def test_code_bits():
         spice.code_params(32)
 
 
-def test_power_parameters_reach_the_power_stage():
-    text = "Xpower ctrl rail vin 0 power_stage\nXdut vdd 0 narsen\n"
-    assert "power_stage offset=0.6\n" in trim.with_power(text, "offset=0.6")
-    assert trim.with_power(text, "") == text
+def test_power_parameters_reach_the_power_stage(tmp_path):
+    bench = spice.Bench(tmp_path, "* header", tmp_path / "cells.spice")
+    text = bench.deck("title", 16, "", "op", "v(rail)", "offset=0.6")
+    assert "Xpower ctrl rail vin 0 power_stage offset=0.6\n" in text
+    text = bench.deck("title", 16, "", "op", "v(rail)")
+    assert "Xpower ctrl rail vin 0 power_stage\n" in text
 
 
 def test_margins_read_at_the_edge():
