@@ -1,12 +1,15 @@
 # Narsen build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PYTHON
+LAYOUTS := narsen_cmp narsen_trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function hold loop startup idle overshoot trim ctrl_range
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
 
-.PHONY: all deps gmid tt unit signoff pending test crossings clean
+.PHONY: all deps gmid layout rules tt unit signoff pending test crossings clean
 
 all: gmid
 
@@ -14,6 +17,16 @@ gmid: build/gmid/sg13_hv_nmos.csv
 
 build/gmid/sg13_hv_nmos.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid
+
+# Draw each block from its script
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# Measure LU.b and the wide-metal spacing with the project's own script
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUTS:%=build/gds/%.gds)
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
