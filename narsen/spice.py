@@ -45,6 +45,84 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def _value(text):
+    """A SPICE number such as 10.4u as a float."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def _netlist_lines(path, seen=None):
+    """Lines of a netlist with its includes in place and continuations joined."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        include = re.match(r"\s*\.inc(?:lude)?\s+['\"]?([^'\"]+)['\"]?", line, re.I)
+        if include:
+            lines += _netlist_lines(path.parent / include.group(1).strip(), seen)
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_devices(netlist, cell):
+    """Each MOS of a subcircuit as name: (model, drain, gate, source, body, w, l)."""
+    devices, inside = {}, False
+    for line in _netlist_lines(netlist):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xXmM" and len(words) > 5 and "=" not in words[5]:
+            params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in params or "l" not in params:
+                continue
+            nets = [net.lower() for net in words[1:5]]
+            devices[words[0].lower()] = (words[5].lower(), *nets,
+                                         _value(params["w"]), _value(params["l"]))
+    if not devices:
+        raise SimulationError(f"{netlist}: no devices of {cell}")
+    return devices
+
+
+def _signature(device):
+    model, drain, gate, source, body, width, length = device
+    return model, gate, frozenset((drain, source)), body, round(width * 1e9), round(length * 1e9)
+
+
+def instance_names(netlist, cell, names):
+    """Instances in a netlist that stand for schematic devices of a cell.
+
+    An extraction renumbers the devices, so each is found by its model, nets and size.
+    """
+    schematic = subckt_devices(ROOT / f"cells/{cell}.spice", cell)
+    found = subckt_devices(netlist, cell)
+    result = {}
+    for name in names:
+        if name in found:
+            result[name] = name
+            continue
+        matches = [instance for instance, device in found.items()
+                   if _signature(device) == _signature(schematic[name])
+                   and instance not in result.values()]
+        if not matches:
+            raise SimulationError(f"{netlist}: no instance of {cell} matches {name}")
+        result[name] = matches[0]
+    return result
+
+
 class Bench:
     """Decks of the whole monitor in one run folder."""
 
@@ -55,6 +133,7 @@ class Bench:
         self.header = header
         self.netlist = Path(netlist).resolve()
         self.count = 0
+        self.names = {}
 
     def deck(self, title, code, sources, analysis, saves, power=""):
         return "\n".join([

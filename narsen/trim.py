@@ -8,7 +8,8 @@ import numpy as np
 
 from . import measure
 from .search import find_trip
-from .spice import MIDSCALE, Bench, SimulationError, TimestepError, nominal_header
+from .spice import (MIDSCALE, Bench, SimulationError, TimestepError, instance_names,
+                    nominal_header)
 
 TARGET_MV = 120.0
 LSB_MV = TARGET_MV / 40
@@ -96,8 +97,9 @@ MARGIN_DEVICES = (("xm10a", "nmos"), ("xm11a", "nmos"), ("xm11c", "nmos"), ("xm7
                   ("xm8a", "pmos"), ("xm8c", "pmos"))
 
 
-def quantity(device, kind, name):
-    return f"@n.xdut.xcore.xcmp.{device}.nsg13_hv_{kind}[{name}]"
+def quantity(device, kind, name, names=None):
+    instance = (names or {}).get(device, device)
+    return f"@n.xdut.xcore.xcmp.{instance}.nsg13_hv_{kind}[{name}]"
 
 
 def device_vector(vectors, name):
@@ -105,13 +107,13 @@ def device_vector(vectors, name):
     return vectors[name] if name in vectors else vectors[f"v({name})"]
 
 
-def margins_at(vectors, when):
+def margins_at(vectors, when, names=None):
     """VDS less vdss of each margin device at a time, in volts."""
     time = vectors["time"]
     result = {}
     for device, kind in MARGIN_DEVICES:
-        vds = np.interp(when, time, device_vector(vectors, quantity(device, kind, "vds")))
-        vdss = np.interp(when, time, device_vector(vectors, quantity(device, kind, "vdss")))
+        vds = np.interp(when, time, device_vector(vectors, quantity(device, kind, "vds", names)))
+        vdss = np.interp(when, time, device_vector(vectors, quantity(device, kind, "vdss", names)))
         result[device] = abs(vds) - abs(vdss)
     return result
 
@@ -123,7 +125,7 @@ def release(bench, code, vdd, power="", name="release"):
     # Allow 50 iterations a step. A gmin of 10 pS leaks 30 pA at most.
     sources = (f"Vdd vdd 0 {vdd}\nVstep sense rail 0\nIinject 0 ctrl PWL({pwl})\n"
                ".option itl4=50 gmin=1e-11\n")
-    device_saves = " ".join(quantity(device, kind, name)
+    device_saves = " ".join(quantity(device, kind, name, bench.names)
                             for device, kind in MARGIN_DEVICES for name in ("vds", "vdss"))
     saves = f"v(ovp) v(rail) v(ctrl) {device_saves}"
 
@@ -145,7 +147,7 @@ def release(bench, code, vdd, power="", name="release"):
     current = np.interp(vectors["time"], table[:, 0], table[:, 1])
     ratio, rise, fall = measure.release_ratio(vectors["time"], current, vectors["v(ovp)"], vdd / 2)
     when = measure.first_crossing(vectors["time"], vectors["v(ovp)"], vdd / 2, +1)
-    margins = margins_at(vectors, when)
+    margins = margins_at(vectors, when, bench.names)
     ctrl = float(np.interp(when, vectors["time"], vectors["v(ctrl)"]))
     log(f"release triangle: rises at {rise * 1e6:.4f} uA, falls at {fall * 1e6:.4f} uA, "
         f"CTRL {ctrl:.3f} V")
@@ -160,6 +162,10 @@ def benches(default_folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     nominal = Bench(folder / "nominal", nominal_header(header), netlist)
     corner = Bench(folder / "corner", header, netlist)
+
+    # Find the margin devices, which an extraction renumbers
+    names = instance_names(netlist, "narsen_cmp", [device for device, _ in MARGIN_DEVICES])
+    nominal.names = corner.names = names
     return vdd, nominal, corner
 
 

@@ -52,3 +52,44 @@ def test_margins_read_at_the_edge():
     margins = trim.margins_at(vectors, 1.5)
     assert set(margins) == {device for device, _ in trim.MARGIN_DEVICES}
     assert all(abs(value - 0.6) < 1e-12 for value in margins.values())
+
+
+def write_extracted(folder, lines):
+    """An extracted comparator as signoff writes it, behind an include."""
+    (folder / "narsen_cmp.spice").write_text(
+        "* narsen_cmp, extracted\n.subckt narsen_cmp VDD VSS SNS CTRL I1 I2 OVP PBIAS OVPHOLD\n"
+        + "\n".join(lines) + "\nC0 trip VSS 3.1f\n.ends\n")
+    (folder / "cells.spice").write_text(f".include {folder / 'narsen_cmp.spice'}\n")
+    return folder / "cells.spice"
+
+
+EXTRACTED = [
+    "X0 VSS VSS VSS VSS sg13_hv_nmos w=10.4u l=10u",
+    "X1 VSS ngate ctrl VSS sg13_hv_nmos ad=3.5p w=10.4u l=10u",
+    "X2 replica ngate VSS VSS sg13_hv_nmos w=10.4u l=10u",
+    "X3 replica ncas trip VSS sg13_hv_nmos w=6u l=1u",
+    "X4 VDD SNS SNS VDD sg13_hv_pmos w=7u l=7u",
+    "X5 mid SNS VDD VDD sg13_hv_pmos w=7u\n+ l=7u",
+    "X6 trip pcas mid VDD sg13_hv_pmos w=4u l=1u",
+]
+
+
+def test_margin_devices_found_in_an_extraction(tmp_path):
+    netlist = write_extracted(tmp_path, EXTRACTED)
+    names = spice.instance_names(netlist, "narsen_cmp", [device for device, _ in trim.MARGIN_DEVICES])
+    assert names == {"xm10a": "x1", "xm11a": "x2", "xm11c": "x3", "xm7a": "x4", "xm8a": "x5",
+                     "xm8c": "x6"}
+    assert trim.quantity("xm10a", "nmos", "vds", names) == "@n.xdut.xcore.xcmp.x1.nsg13_hv_nmos[vds]"
+
+
+def test_margin_device_of_another_size_is_refused(tmp_path):
+    lines = [line.replace("w=6u", "w=5u") for line in EXTRACTED]
+    netlist = write_extracted(tmp_path, lines)
+    with pytest.raises(spice.SimulationError):
+        spice.instance_names(netlist, "narsen_cmp", ["xm11c"])
+
+
+def test_schematic_keeps_its_names():
+    netlist = spice.ROOT / "cells/narsen_cmp.spice"
+    names = spice.instance_names(netlist, "narsen_cmp", ["xm10a", "xm8c"])
+    assert names == {"xm10a": "xm10a", "xm8c": "xm8c"}
