@@ -34,7 +34,6 @@ XIP3 OVP FLAGB VDD VDD sg13_hv_pmos w=2u l=0.5u
 * The first inverter becomes a NOR, so FLAG and OVP stay low, with I2 on, while OVPHOLD is high.
 XHP FLAGH OVPHOLD VDD VDD sg13_hv_pmos w=2u l=0.5u  $ twice XIP1, keeps the trip delay
 XHN FLAG OVPHOLD VSS VSS sg13_hv_nmos w=2u l=0.5u  $ beats XIP1 and XHP while the supply rises
-Cw_flagh FLAGH VSS 2f
 
 * Sink gate line
 XPB1 NGATE PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
@@ -49,10 +48,4 @@ XNRF NREF NREF VSS VSS sg13_hv_nmos w=2u l=10u  $ about 0.8 V, leaves XM11C room
 XPR1 PREP PREP VDD VDD sg13_hv_pmos w=5u l=20u  $ density of XM7 at 4 uA, one VSG down
 XPR2 PCAS PCAS PREP VDD sg13_hv_pmos w=2u l=4u  $ density of XM8C
 XNS PCAS NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ one eighth of the sink
-
-* Estimated wire loads
-Cw_trip TRIP VSS 5f
-Cw_mid MID VSS 5f
-Cw_ngate NGATE VSS 20f
-Cw_ncas NCAS VSS 10f
 .ends narsen_cmp
