@@ -21,7 +21,7 @@ build/gmid/sg13_hv_nmos.csv: tools/gmid.py
 # Draw each block from its script
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/kit.py
+build/gds/%.gds: layout/%.py layout/kit.py layout/rows.py
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 # Measure LU.b and the wide-metal spacing with the project's own script
