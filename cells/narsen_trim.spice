@@ -69,7 +69,4 @@ XNI2A I2 TAIL VSS VSS sg13_hv_nmos w=1u l=8u  $ I2, three units
 XNI2B I2 TAIL VSS VSS sg13_hv_nmos w=1u l=8u
 XNI2C I2 TAIL VSS VSS sg13_hv_nmos w=1u l=8u
 
-* Estimated wire loads
-Cw_tail TAIL VSS 10f
-Cw_lad LADA VSS 5f
 .ends narsen_trim
