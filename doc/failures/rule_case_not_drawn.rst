@@ -1,9 +1,9 @@
 Rule case missing from the drawn set
 ====================================
 
-The first run of ``tests/cases/rule_cases.py`` wrote 49 GDS files where 55 cases were written,
-and the first case of each group (``lu_near``, ``m1_fail``, ``m2_fail``, ``m3_10um_fail``,
-``tm2_fail`` and ``no_layers``) was not among them.
+The first run of ``tests/cases/rule_cases.py`` wrote 49 GDS files, six fewer than the cases in
+the file. The first case of each group (``lu_near``, ``m1_fail``, ``m2_fail``, ``m3_10um_fail``,
+``tm2_fail`` and ``no_layers``) was missing.
 
 Cause
 -----
