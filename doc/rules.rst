@@ -73,8 +73,9 @@ Width and run are measured as follows:
 - The wide part of a merged shape is what survives sizing down by half the rule's width and
   sizing back up. A line of exactly the rule's width vanishes, so only lines strictly wider
   count. A narrow line with a wide stub has a wide part only as long as the stub.
-- The edges of the drawn shape that bound its wide part are checked against every edge of the
-  layer, including the other edges of the same shape, so a slot in a wide line counts.
+- The edges of the wide part are checked against every edge of the layer, including the other
+  edges of the same shape, so a slot in a wide line counts. Where the wide part ends inside a
+  shape (at a neck or a junction), its edge faces metal of its own and finds nothing.
 - Facing edges closer than the space are paired with the Euclidean metric, and the run is the
   projection of one edge of a pair onto the other. A pair counts when that projection exceeds
   the run by at least one database unit (1 nm). Edges at 90 degrees to each other are never
@@ -154,13 +155,13 @@ figure from both sides, so a wrong figure fails a test:
 
 Other cases cover a tie without Cont or inside NWell, N+ inside NWell, P+ far from a tie, two
 ties and two N+ areas in both orders, a wide line beside a narrow one in both orders, a slot, a
-line placed twice from a child cell, three lines with two gaps and the 0.2 and 0.24 um pairs on
-Metal3 to Metal5. A missing, truncated or garbled GDS, a GDS with two top cells and GDS files
+line placed twice from a child cell, three lines with two gaps, two lines at 30 degrees 0.2 and
+0.25 um apart and the 0.2 and 0.24 um pairs on Metal3 to Metal5. A missing, truncated or garbled GDS, a GDS with two top cells and GDS files
 without Activ, pSD or Metal1 must exit with status 2. Run the tests with::
 
     python3 -m pytest -q tests/test_rules.py
 
-The 70 tests passed in about 12 s. A trial layout of an ``nmosHV`` beside a ``ptap1``, both
+The 72 tests passed in about 11 s. A trial layout of an ``nmosHV`` beside a ``ptap1``, both
 from the kit's PCells, passed LU.b with the tie 10 um away and failed with it 30 um away, so the
 script finds the kit's own tie. The script has not yet been run on ``narsen_cmp`` or
 ``narsen_trim``.

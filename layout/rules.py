@@ -98,8 +98,9 @@ def wide_spacing(layout, metal, width, run, space):
     half = to_dbu(layout, width / 2)
     wide = metal.sized(-half).sized(half)
 
-    # Keep the drawn edges that bound the wide part
-    wide_edges = metal.edges() & wide.edges()
+    # Check from the edges of the wide part itself. Drawn edges at odd angles come back a
+    # database unit off after sizing, so selecting the drawn edges that match would drop them.
+    wide_edges = wide.edges()
 
     # Pair them with facing edges closer than the space. The check keeps a projection equal to
     # its minimum, so the minimum is one database unit above the run.

@@ -61,6 +61,8 @@ EXPECTED = {
     "m2_notch": {"M2.e": 1},
     "m2_three": {"M2.e": 2},
     "m2_hierarchy": {"M2.e": 1},
+    "m2_slant_fail": {"M2.e": 1},
+    "m2_slant_pass": {},
 
     # Metal3 to Metal5
     "m3_fail": {"M3.e": 1},

@@ -1,4 +1,5 @@
 """Layout cases for the rule script"""
+import math
 import sys
 from pathlib import Path
 
@@ -307,6 +308,24 @@ def m2_hierarchy(cell):
     box(child, METAL2, 0, 0, 0.5, 20)
     for x in (METAL_X, METAL_X + 0.7):
         cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, 0)))
+
+
+def slant(gap):
+    """Two 0.5 um lines 10 um long at 30 degrees."""
+    def draw(cell):
+        tie(cell, 0, 0)
+        angle = math.radians(30)
+        for k in range(2):
+            step = k * (0.5 + gap)
+            x, y = METAL_X - step * math.sin(angle), step * math.cos(angle)
+            end = db.DPoint(x + 10 * math.cos(angle), y + 10 * math.sin(angle))
+            path = db.DPath([db.DPoint(x, y), end], 0.5)
+            cell.shapes(cell.layout().layer(*METAL2)).insert(path)
+    return draw
+
+
+CASES["m2_slant_fail"] = slant(0.2)
+CASES["m2_slant_pass"] = slant(0.25)
 
 
 def metal_pair(number, gap):
