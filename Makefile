@@ -11,7 +11,7 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
 
 .PHONY: all deps gmid layout rules tt unit signoff pending test crossings clean
 
-all: gmid
+all: gmid layout
 
 gmid: build/gmid/sg13_hv_nmos.csv
 
@@ -45,7 +45,7 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Print the pending list whatever the verdict
-test: all unit
+test: all unit rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
