@@ -6,6 +6,7 @@ PITCH = 0.6        # track and spine pitch, via pad to next line
 LINE = 0.2
 TAP_OFFSET = 2.1   # tap centre from the row's Activ edge, clear of ThickGateOx and pSD
 MARGIN = {"n": 0.27, "p": 0.62}
+SPACE = 0.21       # Metal2 to Metal2
 
 
 class Block:
@@ -17,6 +18,7 @@ class Block:
         self.tracks = {}      # (channel, net) -> y
         self.points = {}      # (channel, net) -> x of every stub and spine on the track
         self.rows = []
+        self.metal2 = []      # (net, x1, y1, x2, y2) of every stub and spine
 
     def track(self, channel, net, x):
         self.points.setdefault((channel, net), []).append(x)
@@ -35,7 +37,8 @@ class Block:
             placed.append((name, x, origin_y, w, l))
 
             # Take source and drain to the channel on the edge side
-            via_y = edge_y - sd_dir * 0.2
+            # A device under 0.5 um wide gets its via on the Activ edge, clear of its gate contact.
+            via_y = edge_y - sd_dir * min(0.2, w - 0.3)
             for strip_x, net in ((x + 0.15, left), (x + l + 0.53, right)):
                 self.stub(sd_channel, net, strip_x, via_y)
 
@@ -64,6 +67,7 @@ class Block:
         kit.via1(self.top, x, y)
         kit.wire(self.top, kit.METAL2, [(x, y), (x, track_y)], LINE)
         kit.via2(self.top, x, track_y)
+        self.mark(net, x, [y, track_y])
 
     # Place a substrate or well tap and join it to a supply track
     def tap(self, kind, channel, x, y):
@@ -74,25 +78,46 @@ class Block:
     # Join each net's tracks through one Metal2 spine, and label the ports on it
     def spines(self, nets, x0, step):
         for index, net in enumerate(nets):
-            x = x0 + index * step
-            if net is None:
-                continue
-            ys = [y for (channel, name), y in self.tracks.items()
-                  if name == net and (channel, name) in self.points]
-            for channel, name in list(self.points):
-                if name == net:
-                    self.points[(channel, name)].append(x)
-                    kit.via2(self.top, x, self.tracks[(channel, name)])
-            if len(ys) > 1:
-                kit.wire(self.top, kit.METAL2, [(x, min(ys)), (x, max(ys))], LINE)
-            if net in self.ports:
-                kit.pin(self.top, kit.METAL2, net, x, max(ys))
+            if net is not None:
+                self.spine(net, x0 + index * step)
+
+    def spine(self, net, x):
+        ys = [y for (channel, name), y in self.tracks.items()
+              if name == net and (channel, name) in self.points]
+        for channel, name in list(self.points):
+            if name == net:
+                self.points[(channel, name)].append(x)
+                kit.via2(self.top, x, self.tracks[(channel, name)])
+        if len(ys) > 1:
+            kit.wire(self.top, kit.METAL2, [(x, min(ys)), (x, max(ys))], LINE)
+        if net in self.ports:
+            kit.pin(self.top, kit.METAL2, net, x, max(ys))
+        if ys:
+            self.mark(net, x, ys)
 
     # Draw each Metal3 track across its stubs and spines
     def draw_tracks(self):
         for key, xs in self.points.items():
             y = self.tracks[key]
             kit.wire(self.top, kit.METAL3, [(min(xs), y), (max(xs), y)], LINE)
+
+    # Keep the line and via pads of a vertical Metal2 wire for the check
+    def mark(self, net, x, ys):
+        half = kit.VIA_PAD / 2
+        self.metal2.append((net, x - LINE / 2, min(ys), x + LINE / 2, max(ys)))
+        self.metal2 += [(net, x - half, y - half, x + half, y + half) for y in ys]
+
+    # Stop when the stubs and spines of two nets come closer than the Metal2 spacing
+    def check(self):
+        # Allow half a database unit, so shapes exactly 0.21 um apart pass
+        space = SPACE - 0.0005
+        shapes = sorted(self.metal2, key=lambda shape: shape[1])
+        for index, (net, x1, y1, x2, y2) in enumerate(shapes):
+            for other, u1, v1, u2, v2 in shapes[index + 1:]:
+                if u1 - x2 >= space:
+                    break
+                if other != net and v1 - y2 < space and y1 - v2 < space:
+                    raise RuntimeError(f"Metal2 of {net} and {other} too close near ({x1:.2f}, {y1:.2f})")
 
     # Cover each row with one ThickGateOx rectangle, and pMOS rows with pSD
     def row_layers(self, kind, placed):
