@@ -8,15 +8,17 @@ passed.
 Cause
 -----
 
-A via pad is 0.39 um square on a 0.3 um track, so it stands 0.045 um out of each side. Two pads
-of one net placed 0.5 um apart on the same track (a Metal3 column next to a stub, or the gate
-and the drain of the tail leg) leave a gap of 0.11 um between the parts that stand out. The
-rule deck reads that gap as a notch, whatever the net. The stub check only compared stubs of
-different nets.
+A via pad is 0.39 um square and stands out of each side of its track. Two pads of one net
+placed 0.5 um apart on the same track (a spine next to a stub, or the gate and the drain of the
+tail leg) leave a gap of 0.11 um between the parts that stand out. The rule deck reads that gap
+as a notch, whatever the net. The stub check only compared stubs of different nets, and it
+still does.
 
 Fix
 ---
 
-The script joins every two pads of one net on a track that lie less than 0.7 um apart with a
-box of the pad's height on each metal that they share. If you change the pitches, look for
-notches between pads of one net as well as spacings between nets.
+Keep the stubs and spines of one net on one track either on the same x or at least 0.6 um
+apart, so that the pads leave 0.21 um between them. The trim DAC places its spines 0.6 um or
+more from every stub of a column, and the two stubs of one net between neighbouring devices
+lie 0.9 um apart. If you move a spine or change a pitch, look for pads of one net closer than
+0.6 um as well as for spacings between nets.

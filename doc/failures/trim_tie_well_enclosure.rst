@@ -9,11 +9,14 @@ Cause
 
 ntap1 draws its own NWell only 0.24 um around the tie, which is enough outside thick oxide.
 Inside ThickGateOx the rule deck asks for 0.62 um of NWell around the N+ Activ of a well tie
-(NW.e1), and the ties of the DAC sit under the ThickGateOx rectangles of their rows.
+(NW.e1), and those ties sat under the ThickGateOx rectangles of their rows.
 
 Fix
 ---
 
-Draw the well at least 0.62 um around every ntap1 that lies under ThickGateOx. The layout script
-uses 0.7 um on every side of the ring and of the logic row's ties, and moves the first tie of
-the logic row so that the nMOS inverters stay 0.62 um clear of that wider well (NW.d1).
+Draw the well at least 0.62 um around every ntap1 that lies under ThickGateOx, or keep the tie
+outside ThickGateOx and 0.27 um from it (TGO.b). The trim DAC now puts the array's ties inside
+its large well, far from the edge, and the two ties of the logic row beside that row, 0.58 um
+outside its ThickGateOx, in a well drawn 0.62 um around them. Note that the well must then stay
+0.62 um from the nMOS of the same row (NW.d1), so leave room for it between the two parts of
+the row.
