@@ -15,7 +15,6 @@ NWELL = (31, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
-METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
 
 # Metal test shapes sit right of the tie, out of its way
 METAL_X = 100.0
@@ -147,126 +146,61 @@ def lu_two_areas_far_left(cell):
     nplus(cell, 38, 0, 40, 1)
 
 
-# Metal1 wide spacing
-@case
-def m1_fail(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.4, 0.4, 0.21, 5)
+# Pairs of straight lines as (layer, left width, right width, gap, length, shift)
+LINE_PAIRS = {
+    # Metal1 wide spacing
+    "m1_fail": (METAL1, 0.4, 0.4, 0.21, 5, 0),
+    "m1_pass": (METAL1, 0.4, 0.4, 0.22, 5, 0),
+    "m1_narrow": (METAL1, 0.3, 0.3, 0.2, 5, 0),
+    "m1_wide_left": (METAL1, 0.32, 0.2, 0.2, 5, 0),
+    "m1_wide_right": (METAL1, 0.2, 0.32, 0.2, 5, 0),
+    "m1_short_run": (METAL1, 0.4, 0.4, 0.2, 5, 4.0),
+    "m1_long_run": (METAL1, 0.4, 0.4, 0.2, 5, 3.9),
+    "m1_10um_fail": (METAL1, 10.5, 10.5, 0.5, 12, 0),
+    "m1_10um_pass": (METAL1, 10.5, 10.5, 0.6, 12, 0),
+    "m1_10um_narrow": (METAL1, 10.0, 10.0, 0.5, 12, 0),
+    "m1_10um_short_run": (METAL1, 10.5, 10.5, 0.5, 12, 2.0),
+    "m1_10um_long_run": (METAL1, 10.5, 10.5, 0.5, 12, 1.9),
+    # Metal2 wide spacing
+    "m2_fail": (METAL2, 0.5, 0.5, 0.2, 20, 0),
+    "m2_pass": (METAL2, 0.5, 0.5, 0.24, 20, 0),
+    "m2_space_022": (METAL2, 0.5, 0.5, 0.22, 20, 0),
+    "m2_narrow": (METAL2, 0.39, 0.39, 0.22, 20, 0),
+    "m2_wide_left": (METAL2, 0.4, 0.2, 0.22, 20, 0),
+    "m2_wide_right": (METAL2, 0.2, 0.4, 0.22, 20, 0),
+    "m2_short_run": (METAL2, 0.5, 0.5, 0.22, 5, 4.0),
+    "m2_long_run": (METAL2, 0.5, 0.5, 0.22, 5, 3.9),
+    # Wide spacing of 0.5 um lines on the upper metals
+    "m3_fail": (METAL3, 0.5, 0.5, 0.2, 20, 0),
+    "m3_pass": (METAL3, 0.5, 0.5, 0.24, 20, 0),
+    "m4_fail": (METAL4, 0.5, 0.5, 0.2, 20, 0),
+    "m4_pass": (METAL4, 0.5, 0.5, 0.24, 20, 0),
+    "m5_fail": (METAL5, 0.5, 0.5, 0.2, 20, 0),
+    "m5_pass": (METAL5, 0.5, 0.5, 0.24, 20, 0),
+    # Wide spacing of 10 um lines
+    "m3_10um_fail": (METAL3, 10.5, 10.5, 0.5, 12, 0),
+    "m3_10um_pass": (METAL3, 10.5, 10.5, 0.6, 12, 0),
+    "m3_10um_narrow": (METAL3, 10.0, 10.0, 0.5, 12, 0),
+    "m3_10um_short_run": (METAL3, 10.5, 10.5, 0.5, 12, 2.0),
+    "m3_10um_long_run": (METAL3, 10.5, 10.5, 0.5, 12, 1.9),
+    # TopMetal2 wide spacing
+    "tm2_fail": (TOPMETAL2, 6, 6, 4, 60, 0),
+    "tm2_pass": (TOPMETAL2, 6, 6, 5, 60, 0),
+    "tm2_narrow": (TOPMETAL2, 5, 5, 4, 60, 0),
+    "tm2_short_run": (TOPMETAL2, 6, 6, 4, 60, 10),
+    "tm2_long_run": (TOPMETAL2, 6, 6, 4, 60, 9.9),
+}
 
 
-@case
-def m1_pass(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.4, 0.4, 0.22, 5)
+def line_pair(layer, width_left, width_right, gap, length, shift):
+    def draw(cell):
+        tie(cell, 0, 0)
+        lines(cell, layer, width_left, width_right, gap, length, shift)
+    return draw
 
 
-@case
-def m1_narrow(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.3, 0.3, 0.2, 5)
-
-
-@case
-def m1_wide_left(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.32, 0.2, 0.2, 5)
-
-
-@case
-def m1_wide_right(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.2, 0.32, 0.2, 5)
-
-
-@case
-def m1_short_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.4, 0.4, 0.2, 5, shift=4.0)
-
-
-@case
-def m1_long_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 0.4, 0.4, 0.2, 5, shift=3.9)
-
-
-@case
-def m1_10um_fail(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 10.5, 10.5, 0.5, 12)
-
-
-@case
-def m1_10um_pass(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 10.5, 10.5, 0.6, 12)
-
-
-@case
-def m1_10um_narrow(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 10.0, 10.0, 0.5, 12)
-
-
-@case
-def m1_10um_short_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 10.5, 10.5, 0.5, 12, shift=2.0)
-
-
-@case
-def m1_10um_long_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL1, 10.5, 10.5, 0.5, 12, shift=1.9)
-
-
-# Metal2 wide spacing
-@case
-def m2_fail(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.5, 0.5, 0.2, 20)
-
-
-@case
-def m2_pass(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.5, 0.5, 0.24, 20)
-
-
-@case
-def m2_space_022(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.5, 0.5, 0.22, 20)
-
-
-@case
-def m2_narrow(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.39, 0.39, 0.22, 20)
-
-
-@case
-def m2_wide_left(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.4, 0.2, 0.22, 20)
-
-
-@case
-def m2_wide_right(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.2, 0.4, 0.22, 20)
-
-
-@case
-def m2_short_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.5, 0.5, 0.22, 5, shift=4.0)
-
-
-@case
-def m2_long_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL2, 0.5, 0.5, 0.22, 5, shift=3.9)
+for name, pair in LINE_PAIRS.items():
+    CASES[name] = line_pair(*pair)
 
 
 def neck(stub):
@@ -326,80 +260,6 @@ def slant(gap):
 
 CASES["m2_slant_fail"] = slant(0.2)
 CASES["m2_slant_pass"] = slant(0.25)
-
-
-def metal_pair(number, gap):
-    def draw(cell):
-        tie(cell, 0, 0)
-        lines(cell, METALS[number], 0.5, 0.5, gap, 20)
-    return draw
-
-
-for number in (3, 4, 5):
-    CASES[f"m{number}_fail"] = metal_pair(number, 0.2)
-    CASES[f"m{number}_pass"] = metal_pair(number, 0.24)
-
-
-# Wide spacing of 10 um lines
-@case
-def m3_10um_fail(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL3, 10.5, 10.5, 0.5, 12)
-
-
-@case
-def m3_10um_pass(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL3, 10.5, 10.5, 0.6, 12)
-
-
-@case
-def m3_10um_narrow(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL3, 10.0, 10.0, 0.5, 12)
-
-
-@case
-def m3_10um_short_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL3, 10.5, 10.5, 0.5, 12, shift=2.0)
-
-
-@case
-def m3_10um_long_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, METAL3, 10.5, 10.5, 0.5, 12, shift=1.9)
-
-
-# TopMetal2 wide spacing
-@case
-def tm2_fail(cell):
-    tie(cell, 0, 0)
-    lines(cell, TOPMETAL2, 6, 6, 4, 60)
-
-
-@case
-def tm2_pass(cell):
-    tie(cell, 0, 0)
-    lines(cell, TOPMETAL2, 6, 6, 5, 60)
-
-
-@case
-def tm2_narrow(cell):
-    tie(cell, 0, 0)
-    lines(cell, TOPMETAL2, 5, 5, 4, 60)
-
-
-@case
-def tm2_short_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, TOPMETAL2, 6, 6, 4, 60, shift=10)
-
-
-@case
-def tm2_long_run(cell):
-    tie(cell, 0, 0)
-    lines(cell, TOPMETAL2, 6, 6, 4, 60, shift=9.9)
 
 
 # Layouts that the script must refuse
