@@ -38,8 +38,10 @@ tt: deps all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, then fail if any failed
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -79,17 +79,30 @@ The trim code after the search is 12 at the three corners and 11 to 13 across th
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off tool that the project needs. `signoff` is installed on the development machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints at the end.
+You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (KLayout's Python module among them, which `make tt` and `.ci/run` install) and `signoff`, the sign-off tool that the project needs. `signoff` is installed on the development machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints at the end.
 
 Run the whole circuit at the typical corner and print its figures:
 
     make tt
 
-Run the tests (unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
+Run the tests (the two layouts, the unit tests, the rule script, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The whole run took 14.3 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 14.3 minutes on 8 cores.
+
+## Layout
+
+Two leaves are drawn: the comparator `narsen_cmp` and the trim DAC `narsen_trim`. The other four leaves are schematics only. Each drawn leaf has one KLayout script in `layout/` that places the kit's PCells in rows, with the matched devices in common-centroid order and dummies at the row ends, and wires them along typed channel tracks and Metal2 spines. GDS is never committed; build it with:
+
+    make layout
+
+This writes `build/gds/narsen_cmp.gds` and `build/gds/narsen_trim.gds`. `doc/layout_cmp.rst` and `doc/layout_trim.rst` describe the floorplans, the ports and the extracted wire loads.
+
+- `signoff run signoff/narsen_cmp.toml` and `signoff run signoff/narsen_trim.toml` run the kit's DRC, LVS against `cells/`, the extraction, and each block's own row on its extracted netlist at tt, ss_cold and ff_hot: the comparator's delay from a current step (`cmp_delay`) and the DAC's current at codes 0, 16 and 31 against its law (`trim_law`).
+- `signoff/narsen.toml` names the two GDS files as the layouts of their cells, so every whole-circuit bench simulates the extracted comparator and DAC (transistors and wiring capacitance) with the other four leaves from their schematics.
+- The layout fault `tests/faults/cmp_dummy_drain.patch` wires a dummy's drain of the comparator's pMOS mirror row to MID. The comparator's configuration applies it to a copy and expects LVS to fail.
+- `make rules` runs `layout/rules.py`, the project's own measurement of LU.b and of the wide-metal spacings on Metal1 to Metal5 and TopMetal2, on both GDS files. It prints each rule's count of violations and fails on any, or when a file or a layer that it needs is missing (`doc/rules.rst`). `make test` runs it.
 
 `make crossings` runs each block bench under `benches/blocks/` at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, slow and hot, fast and cold, and the passives against typical transistors). It is not part of CI.
 
@@ -98,9 +111,10 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each leaf, and the top cell `narsen` |
-| `benches/` | whole-circuit decks, the bench fixture and power stage, and block benches in `benches/blocks/` |
+| `layout/` | the layout scripts of `narsen_cmp` and `narsen_trim`, their shared row and kit helpers, and the rule script `rules.py` |
+| `benches/` | whole-circuit decks, the bench fixture and power stage, block benches in `benches/blocks/` and the drawn blocks' own benches in `benches/cells/` |
 | `narsen/` | measurement code, the trim search and the production trim tool |
 | `tools/` | the gm/ID sweep (`make gmid`), corner headers and the block-bench runner |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table (`design_review.rst`), the block benches at the crossings (`crossings.rst`) and notes on design failures (`failures/`) |
-| `tests/` | unit tests, their cases (`tests/cases/`, written by `make_cases.py`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the sign-off configurations (the whole circuit, and each drawn block), the locked limits and the pending list |
+| `doc/` | the design review table (`design_review.rst`), the block benches at the crossings (`crossings.rst`), the mismatch runs (`mismatch.rst`), the two layouts (`layout_cmp.rst`, `layout_trim.rst`), the rule script (`rules.rst`) and notes on design failures (`failures/`) |
+| `tests/` | unit tests, their cases (`tests/cases/`: raw files written by `make_cases.py`, layouts drawn by `rule_cases.py`) and the planted faults (`tests/faults/`) |
