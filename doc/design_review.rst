@@ -7,11 +7,17 @@ waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from the CI run of revision 070e532 (``signoff
-run`` on the schematic of the six leaves, estimated wire loads, no extraction), at tt (3.3 V,
+Unless a line says otherwise, a result comes from the CI run of revision 4261974, at tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
-that order. No result here comes from the model or from an extracted layout, because neither
-exists yet.
+that order. In that run every whole-circuit bench simulates the comparator ``narsen_cmp`` and
+the trim DAC ``narsen_trim`` from the extraction of their drawn layouts (transistors and wiring
+capacitance), and the other four leaves (``narsen_iref``, ``narsen_ea``, ``narsen_out`` and
+``narsen_start``) from their schematics with estimated wire loads. Signoff's table calls such a
+figure "on the schematic", because four of the six leaves are not drawn. A figure marked
+"schematic" comes from a run in which all six leaves are schematics: the CI run of revision
+070e532, or a single ``signoff sim --schematic`` run where the line says so. The block benches
+under ``benches/blocks/`` (``cmp_static`` and the crossings) simulate schematics. No result here
+comes from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +37,16 @@ exists yet.
        gave 4.5 / 5.4 / 3.3 MHz on the first circuit, short of the plan's 10 MHz at tt and
        6 MHz at ss_cold. The hold was shown instead, at the three corners and on the eight
        mismatch samples.
-     - ``hold``: ``fb_hold_us`` 4.995 / 4.995 / 4.995 us (the run length, so FB stays within 3 mV
-       once back), ``fb_settle_ns`` 208.5 / 215.6 / 216.9 ns, ``fb_peak_mv`` 26.6 / 24.2 / 30.8 mV.
-       ``signoff sim signoff/narsen.toml hold --corner tt --samples 8``: ``fb_hold_us`` 4.995 us in
-       every sample, settling in 202 to 213 ns. On the first circuit FB left the band at the release
-       at ff_hot (2.77 us). ``loop``: crossover at the amplifier input 8.4 / 8.6 / 7.5 MHz.
+     - ``hold``: ``fb_hold_us`` 3.45 / 4.995 / 2.90 us, ``fb_settle_ns`` 222.9 / 227.1 / 230.1 ns,
+       ``fb_peak_mv`` 26.4 / 24.1 / 30.7 mV. At tt and ff_hot the hold ends at OVP's release,
+       4.45 and 3.90 us into the run, where FB dips 3.08 and 3.37 mV below its level for under
+       5 ns. At ss_cold the release comes at 5.22 us with a 2.40 mV dip, and FB stays within
+       3 mV to the end of the run (4.995 us). Schematic (070e532): 4.995 us at every corner; one
+       ``signoff sim signoff/narsen.toml hold --corner ff_hot --schematic`` run gave a 2.59 mV dip
+       at the release, so the extracted wiring adds about 0.8 mV to it. The eight mismatch
+       samples were run on the schematic only (``--samples 8`` at tt: 4.995 us in every sample,
+       settling in 202 to 213 ns). On the first circuit FB left the band at the release at
+       ff_hot (2.77 us). ``loop``: crossover at the amplifier input 8.4 / 8.6 / 7.5 MHz.
    * - B2
      - Weak-inversion mirrors put the release ratio outside 0.25 ± 0.04 in about 14% of samples.
      - serious
@@ -43,10 +54,13 @@ exists yet.
        CTRL (see R3-9). M7/M8 at gm/ID 5, 98 um² a side from two 7/7 um instances. The
        replica's cascode sits at a fixed level, and a catch keeps the replica in saturation
        after the trip (``doc/failures/sink_gate_kick.rst``).
-     - ``release_ratio_mc`` (eight seeds at tt, CI): 0.2357 to 0.2667, mean 0.249 and sigma 0.010,
-       every sample inside the window. Block bench ``cmp_static``, 30 seeds at tt: ratio sigma
-       0.0111 against the 0.013 target (``doc/mismatch.rst``). The first circuit gave 0.2103 to
-       0.2946 (sigma 0.025). The drawn core is not built yet.
+     - ``release_ratio_mc`` (eight seeds at tt, extracted comparator and DAC): 0.2435, 0.2542,
+       0.2559, 0.2562, 0.2632, 0.2645, 0.2809 and 0.2262, mean 0.2556 and sigma 0.016, every
+       sample inside the window. Schematic (070e532): 0.2357 to 0.2667, mean 0.249 and sigma
+       0.010. A sigma from eight samples is known to within a factor of about 1.5 either way,
+       so the two runs do not tell a change of the spread. Block bench ``cmp_static``, 30 seeds
+       at tt on the schematic: ratio sigma 0.0111 against the 0.013 target
+       (``doc/mismatch.rst``). The first circuit gave 0.2103 to 0.2946 (sigma 0.025).
    * - B3
      - A loop break at CTRL measures the amplifier's local loop, not the regulation loop.
      - serious
@@ -58,24 +72,26 @@ exists yet.
      - The dynamic trip shift uses up the downward trim range.
      - serious
      - DAC law IREF (24 + code)/40, range -48 to +45 mV.
-     - ``trim``: midscale trip 134.9 mV at tt, code 12 at the three corners (11 to 13 across the
-       samples), trip after trim 122.4 / 121.9 / 122.4 mV. The model at codes 0, 16 and 31 is not
-       built yet.
+     - ``trim``: midscale trip 136.1 / 135.9 / 136.6 mV, code 11 at the three corners (9 to 12
+       across the samples), trip after trim 120.6 / 120.1 / 120.6 mV. Schematic (070e532):
+       midscale 134.9 mV at tt, code 12, trip after trim 122.4 / 121.9 / 122.4 mV. The model at
+       codes 0, 16 and 31 is not built yet.
    * - B5
      - A linear trim search of 38 transients breaks CI's time budget.
      - serious
      - Each step is its own transient; a search brackets ±4 mV and halves to 0.25 mV.
-     - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. In the CI
-       run of the final revision (schematic) a trim run takes 19 to 21 transients,
-     - 179 s at tt and 228 s at ss_cold on one core, and 144 to 222 s across the mismatch samples.
-       The time for the extracted core is not recorded yet.
+     - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. On the
+       extracted comparator and DAC a trim run takes 19 or 20 transients: 404 s at tt, 399 s at
+       ss_cold and 345 s at ff_hot on one core, and 239 to 454 s across the mismatch samples,
+       while the other benches of the run share the machine's 8 cores. Schematic (070e532): 19
+       to 21 transients, 179 s at tt and 228 s at ss_cold.
    * - O1
      - A simple OTA cannot reach the string pMOS gate, and IREF settles near 10 uA.
      - serious
      - Symmetrical OTA with a pMOS pair and a pMOS output mirror, start-up kick on PBIAS.
      - ``startup``: IREF 2.000 / 1.831 / 2.188 uA (0.6 V over the string at each corner),
-       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.05 / 0.66 / 1.13 us,
-       ``iref_pm_deg`` 79.3 / 77.1 / 81.7 deg.
+       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.07 / 1.07 / 1.15 us (schematic:
+       1.05 / 0.66 / 1.13 us), ``iref_pm_deg`` 79.4 / 77.2 / 81.8 deg.
    * - O2
      - FB steps about 30 mV at the edge (the fault of B1).
      - serious
@@ -97,9 +113,9 @@ exists yet.
      - minor
      - The branches are counted in the block table. The core takes one supply pin per leaf,
        which the top cell ties, so ``function`` feeds each leaf through its own probe.
-     - ``function``: ``idd_ua`` 25.7 / 23.9 / 28.0 uA (tt / ss_cold / ff_hot). At tt the leaves draw
-     - 3.10 uA (narsen_iref), 4.00 uA (narsen_ea), 4.10 uA (narsen_out), 12.09 uA (narsen_cmp), 0.71
-       uA (narsen_trim) and 1.73 uA (narsen_start).
+     - ``function``: ``idd_ua`` 25.7 / 23.9 / 28.0 uA (tt / ss_cold / ff_hot). At tt the leaves
+       draw 3.10 uA (narsen_iref), 4.00 uA (narsen_ea), 4.10 uA (narsen_out), 12.09 uA
+       (narsen_cmp), 0.71 uA (narsen_trim) and 1.74 uA (narsen_start).
    * - L1
      - As O1, found at every corner.
      - serious
@@ -110,16 +126,18 @@ exists yet.
      - serious
      - Slow current triangle into CTRL with the loop closed, 0.5 uA/ms through each threshold.
      - Unit test: 0.25 from a synthetic 2.0 uA rise and 0.5 uA fall, failure with the edges
-       swapped. ``trim``: ``release_ratio`` 0.2549 / 0.2559 / 0.2537.
+       swapped. ``trim``: ``release_ratio`` 0.2546 / 0.2556 / 0.2534 (schematic: 0.2549 /
+       0.2559 / 0.2537).
    * - L3
      - Sink and replica see different drain voltages, and the trip moves with load.
      - serious
      - M8 cascoded to M7's VSG. The sink hangs straight from CTRL (no cascode fits under
        CTRL's floor, R3-9), so the sinks are long (L = 10 um) and the replica's drain is held
        near 0.8 V. CTRL is moved by a DC offset in the bench power stage (R3-8).
-     - ``ctrl_range`` (own row ``ctrl_range_trip``, at most 3 mV): the static trip moves
-     - -2.31 / -2.54 / -1.87 mV with CTRL at its floor and +0.45 / +0.24 / +0.69 mV at 1.4 V. The
-       release ratio reads 0.239 / 0.237 / 0.242 at the floor and 0.258 / 0.258 / 0.258 at 1.4 V.
+     - ``ctrl_range`` (own row ``ctrl_range_trip``, at most 3 mV): the static trip moves -2.31 /
+       -2.54 / -1.87 mV with CTRL at its floor and +0.45 / +0.24 / +0.69 mV at 1.4 V. The
+       release ratio reads 0.238 / 0.236 / 0.242 at the floor and 0.258 / 0.257 / 0.258 at
+       1.4 V.
    * - L4
      - A static model misses the step-measured trip by the dynamic shift.
      - serious
@@ -162,10 +180,17 @@ exists yet.
      - serious
      - As B2 and R3-9. The matched pairs and their copies have VDS at least 0.1 V over vdss in
        regulation and at least 50 mV at CTRL's floor.
-     - ``trim`` prints VDS less vdss at the rising threshold: XM10A 0.97 / 1.09 / 0.81 V, XM11A 0.57
-       / 0.65 / 0.46 V, XM7A 0.76 / 0.86 / 0.64 V, XM8A 0.80 / 0.89 / 0.66 V (tt / ss_cold /
-       ff_hot). ``ctrl_range`` at the floor: XM10A 0.247 / 0.265 / 0.214 V. ``release_ratio_mc`` and
-       the 30-seed run as B2.
+     - ``trim`` prints VDS less vdss at the rising threshold, on the extracted devices: XM10A
+       0.97 / 1.09 / 0.81 V, XM11A 0.55 / 0.62 / 0.44 V, XM11C 0.33 / 0.12 / 0.56 V, XM7A 0.76 /
+       0.85 / 0.64 V, XM8A 0.82 / 0.91 / 0.67 V, XM8C 0.78 / 0.61 / 0.93 V (tt / ss_cold /
+       ff_hot), and XM11C 0.31 to 0.48 V across the mismatch samples. Schematic (070e532): XM10A
+       0.97 / 1.09 / 0.81 V, XM11A 0.57 / 0.65 / 0.46 V, XM7A 0.76 / 0.86 / 0.64 V, XM8A 0.80 /
+       0.89 / 0.66 V. One ``signoff sim signoff/narsen.toml trim --corner ss_cold --schematic``
+       run gave XM11C 0.29 V and XM8C 0.42 V, against 0.12 and 0.61 V extracted: the two
+       cascodes share TRIP, the comparator's high-gain node, which sits about 0.18 V lower at
+       the sampled threshold on the extracted netlist. ``ctrl_range`` at the floor: XM10A 0.247 /
+       0.265 / 0.214 V.
+       ``release_ratio_mc`` and the 30-seed run as B2.
    * - R3-3
      - Beyond the sink (about 240 mV) the follower cuts off and CINT's current lifts CTRL, so
        the rail moves the wrong way (1.20 to 1.59 V and then 0.34 V on a 400 mV step at tt).
@@ -174,8 +199,8 @@ exists yet.
        gate runs into its own 75 nA sink and sets LEVEL, where CTRL would sit with the
        follower at 0.3 uA. A pMOS pair mirrors the excess of CTRL over LEVEL eight times onto
        CTRL. The replica runs from VDD, so it takes none of CINT's current.
-     - ``overshoot`` (own rows): rail rise after a 400 mV step 19.3 / 19.7 / 19.8 mV (at most 50),
-       rail back within 3 mV of 1.2 V 12.9 / 12.7 / 12.6 us after a 10 to 5 mA release (at most
+     - ``overshoot`` (own rows): rail rise after a 400 mV step 19.3 / 19.6 / 19.8 mV (at most 50),
+       rail back within 3 mV of 1.2 V 12.9 / 12.8 / 12.6 us after a 10 to 5 mA release (at most
        20). The pull-down carries under 0.1 nA in regulation at every corner, and ``signoff
        sim`` of ``trim`` at tt gave the same trip, ratio and delay with and without it.
    * - R3-4
@@ -189,7 +214,7 @@ exists yet.
        second input beside XM2 lets the lower of VREF and SS lead the amplifier.
      - ``startup`` (own rows ``startup_late_ref_1us`` and ``startup_late_ref_10us``, at most
        60 mV): with VREF 20 us after the supply, rising in 1 us and in 10 us, the rail peaks
-       39.7 / 38.7 / 32.8 (1 us) and 39.7 / 38.7 / 32.5 (10 us) mV over 1.2 V.
+       39.7 / 38.7 / 32.9 (1 us) and 39.7 / 38.7 / 32.5 (10 us) mV over 1.2 V.
    * - R3-5
      - On a 1 ms ramp OVP's second window (1.81 to 2.05 V at tt) outlives the reference
        current, because the I1 and I2 legs have no headroom yet.
@@ -215,9 +240,10 @@ exists yet.
      - The bench power stage takes a DC offset in series with the driver gate (parameter
        ``offset``, 0 by default), and ``ctrl_range`` moves CTRL from its floor to 1.4 V at
        120 Ohm and reads the static trip from the slow current triangle.
-     - As L3. The step trip at 60 / 120 / 240 Ohm reads 123.1 / 122.4 / 121.6 mV at tt, 133.4 /
-       121.9 / 121.4 mV at ss_cold and 123.4 / 122.4 / 121.4 mV at ff_hot. The 60 Ohm figure at
-       ss_cold lies above the window and is listed in ``signoff/pending``.
+     - As L3. The step trip at 60 / 120 / 240 Ohm reads 121.1 / 120.6 / 119.9 mV at tt, 130.6 /
+       120.1 / 119.4 mV at ss_cold and 121.4 / 120.6 / 119.6 mV at ff_hot. The 60 Ohm figure at
+       ss_cold lies 1.4 mV inside the window (schematic: 133.4 mV, above it), and its 10.5 mV
+       rise over the 120 Ohm trip is listed in ``signoff/pending``, not analysed.
    * - R3-9
      - Neither headroom route fits: sinks at gm/ID 8 under a cascode need 0.49 to 0.54 V at
        ff_hot, above the 0.43 V floor and idle CTRL.

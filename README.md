@@ -31,22 +31,22 @@ Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim ca
 
 ## Results
 
-The figures below come from the CI run of revision 070e532 (`.ci/run` in a fresh clone, which runs `signoff run` on the schematic: the six transistor leaves with estimated wire loads, no extraction) on 2026-12-25. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model or from an extracted layout yet. That run ended SIGNOFF OPEN, and what it missed stands in `signoff/pending`.
+The figures below come from the CI run of revision 4261974 (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model yet. That run ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn block, and what it missed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Rising trip after trim | 108 to 132 mV | 122.4 mV | 121.9 mV | 122.4 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.255 | 0.256 | 0.254 |
-| Delay from a 200 mV step | at most 500 ns | 118 ns | 119 ns | 123 ns |
+| Rising trip after trim | 108 to 132 mV | 120.6 mV | 120.1 mV | 120.6 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.255 | 0.256 | 0.253 |
+| Delay from a 200 mV step | at most 500 ns | 127 ns | 128 ns | 130 ns |
 | OVP edges for a 60 mV step | 0 | 0 | 0 | 0 |
 | Function (regulates, ignores 60 mV, trips on 200 mV, releases) | 1 | 1 | 1 | 1 |
 | Supply current in regulation | at most 35 uA at tt | 25.7 uA | 23.9 uA | 28.0 uA |
 | Regulation loop phase margin | at least 55 deg | 72.8 deg at 84 kHz | 76.3 deg at 69 kHz | 69.5 deg at 99 kHz |
-| Phase margin at the amplifier input | at least 55 deg | 68.1 deg at 8.4 MHz | 74.8 deg at 8.6 MHz | 60.3 deg at 7.5 MHz |
-| Reference-current loop phase margin | at least 55 deg | 79.3 deg | 77.1 deg | 81.7 deg |
-| FB held within 3 mV after a 200 mV step | at least 2 us | 5.0 us | 5.0 us | 5.0 us |
-| Reference current settled after the ramp | at most 50 us | 1.05 us | 0.66 us | 1.13 us |
-| Trip at midscale before trim (reported) | none | 134.9 mV | 134.6 mV | 135.1 mV |
+| Phase margin at the amplifier input | at least 55 deg | 67.9 deg at 8.4 MHz | 74.5 deg at 8.6 MHz | 60.1 deg at 7.5 MHz |
+| Reference-current loop phase margin | at least 55 deg | 79.4 deg | 77.2 deg | 81.8 deg |
+| FB held within 3 mV after a 200 mV step | at least 2 us | 3.45 us | 5.0 us | 2.90 us |
+| Reference current settled after the ramp | at most 50 us | 1.07 us | 1.07 us | 1.15 us |
+| Trip at midscale before trim (reported) | none | 136.1 mV | 135.9 mV | 136.6 mV |
 | Model trip against the transistors | within 3 mV | not built | not built | not built |
 
 The project's own rows, from the same run:
@@ -56,26 +56,33 @@ The project's own rows, from the same run:
 | No OVP for a 60 mV step at idle load | 0 | 0 | 0 | 0 |
 | Clamp current in idle regulation | at most 10 nA | 0.00002 nA | 0.00000004 nA | 0.063 nA |
 | Static trip shift with CTRL at its floor or at 1.4 V | at most 3 mV | 2.31 mV | 2.54 mV | 1.87 mV |
-| Rail rise after a 400 mV step | at most 50 mV | 19.3 mV | 19.7 mV | 19.8 mV |
-| Rail back within 3 mV after a 10 to 5 mA release | at most 20 us | 12.9 us | 12.7 us | 12.6 us |
-| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.8 mV |
+| Rail rise after a 400 mV step | at most 50 mV | 19.3 mV | 19.6 mV | 19.8 mV |
+| Rail back within 3 mV after a 10 to 5 mA release | at most 20 us | 12.9 us | 12.8 us | 12.6 us |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.9 mV |
 | Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.5 mV |
 | OVP edges on a 1 us supply ramp | 0 | 0 | 0 | 0 |
 | OVP edges on a 1 ms supply ramp | 0 | 0 | 0 | 0 |
 
-FB stays within 3 mV for the whole 5 us run after it has settled (208, 216 and 217 ns after the edge). In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 12.09 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.73 uA (`narsen_start`).
+The drawn blocks' own rows, on their extracted netlists alone, from the same run:
 
-Mismatch runs eight fixed seeds at tt, on the schematic, in the same CI run:
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Comparator delay from a 3.33 uA current step (`cmp_delay`) | at most 250 ns | 138.3 ns | 131.3 ns | 148.1 ns |
+| DAC current at codes 0 and 31 against its law (`trim_law`) | at most 0.5 LSB | 0.061 LSB | 0.050 LSB | 0.067 LSB |
+
+The comparator covers 5570 um2 and the DAC 7019 um2, as LVS measures them; each has zero DRC errors and an LVS match. FB leaves its 3 mV band at tt and ff_hot only at OVP's release, 3.45 and 2.90 us after the edge of the step, where it dips 3.08 and 3.37 mV for under 5 ns; on the all-schematic circuit the dip was 2.59 mV at ff_hot and the hold lasted the whole 5 us run (`doc/design_review.rst`, B1). In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 12.09 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.74 uA (`narsen_start`).
+
+Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted, in the same CI run:
 
 | Row | Limit | Eight samples |
 |---|---|---|
-| Rising trip after trim | 108 to 132 mV | 119.4 to 122.6 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.236 to 0.267 |
-| Delay from a 200 mV step | at most 500 ns | 115.5 to 118.9 ns |
+| Rising trip after trim | 108 to 132 mV | 119.4 to 122.9 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.226 to 0.281 |
+| Delay from a 200 mV step | at most 500 ns | 126.1 to 128.8 ns |
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
-| Trip at midscale before trim (reported) | none | 129.1 to 137.4 mV |
+| Trip at midscale before trim (reported) | none | 131.9 to 143.6 mV |
 
-The trim code after the search is 12 at the three corners and 11 to 13 across the samples. A trim run took 19 to 21 transients and 144 to 228 s on one core (179 s at tt and 228 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 121.6 to 122.9 mV. With the code held, the step trip at 60 Ohm reads 133.4 mV at ss_cold, above the window, and this stands in `signoff/pending`.
+The trim code after the search is 11 at the three corners and 9 to 12 across the samples. A trim run took 19 or 20 transients and 239 to 454 s on one core (404 s at tt and 399 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
 
 ## Use
 
@@ -89,7 +96,7 @@ Run the tests (the two layouts, the unit tests, the rule script, then `signoff r
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 14.3 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 18.5 minutes on 8 cores.
 
 ## Layout
 
