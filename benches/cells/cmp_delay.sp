@@ -4,12 +4,8 @@ Narsen comparator delay from a current step
 * Supply
 Vsup VDD 0 {vdd}
 
-* Bias line stand-in, four PBIAS units of 0.5 uA
-Iref PBIAS 0 2u
-XPD1 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
-XPD2 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
-XPD3 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
-XPD4 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
+* Bias line stand-in
+.include $ROOT/benches/cells/pbias_line.spice
 
 * Reference sinks at midscale, I1 of 0.5 uA and I2 of 1.5 uA
 * The sinks are nMOS copies rather than ideal sources, so I2 has a real compliance once XM9 opens.

@@ -3,12 +3,8 @@
 * Supply
 Vsup VDD 0 {vdd}
 
-* Bias line stand-in, four units at 0.5 uA each
-Iref PBIAS 0 2u
-XPD1 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
-XPD2 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
-XPD3 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
-XPD4 PBIAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u
+* Bias line stand-in
+.include $ROOT/benches/cells/pbias_line.spice
 
 * Trim pins through their drivers' resistance
 Vt4 DRIVE4 0 0

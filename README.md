@@ -122,6 +122,6 @@ This writes `build/gds/narsen_cmp.gds` and `build/gds/narsen_trim.gds`. `doc/lay
 | `benches/` | whole-circuit decks, the bench fixture and power stage, block benches in `benches/blocks/` and the drawn blocks' own benches in `benches/cells/` |
 | `narsen/` | measurement code, the trim search and the production trim tool |
 | `tools/` | the gm/ID sweep (`make gmid`), corner headers and the block-bench runner |
-| `signoff/` | the sign-off configurations (the whole circuit, and each drawn block), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole circuit, and each drawn block with the kit and corners they share in `signoff/include/drawn.toml`), the locked limits and the pending list |
 | `doc/` | the design review table (`design_review.rst`), the block benches at the crossings (`crossings.rst`), the mismatch runs (`mismatch.rst`), the two layouts (`layout_cmp.rst`, `layout_trim.rst`), the rule script (`rules.rst`) and notes on design failures (`failures/`) |
 | `tests/` | unit tests, their cases (`tests/cases/`: raw files written by `make_cases.py`, layouts drawn by `rule_cases.py`) and the planted faults (`tests/faults/`) |
