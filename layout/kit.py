@@ -86,7 +86,7 @@ def via2(top, x, y):
 
 def pin(top, spec, name, x, y):
     """Label a port on a metal's pin datatype, on a shape of that metal."""
-    top.shapes(top.layout().layer(spec[0], PIN_TYPE)).insert(pya.DText(name, x, y))
+    top.shapes(layer(top, (spec[0], PIN_TYPE))).insert(pya.DText(name, x, y))
 
 
 def save(layout, path):

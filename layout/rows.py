@@ -82,12 +82,11 @@ class Block:
                 self.spine(net, x0 + index * step)
 
     def spine(self, net, x):
-        ys = [y for (channel, name), y in self.tracks.items()
-              if name == net and (channel, name) in self.points]
-        for channel, name in list(self.points):
-            if name == net:
-                self.points[(channel, name)].append(x)
-                kit.via2(self.top, x, self.tracks[(channel, name)])
+        keys = [key for key in self.points if key[1] == net]
+        ys = [self.tracks[key] for key in keys]
+        for key in keys:
+            self.points[key].append(x)
+            kit.via2(self.top, x, self.tracks[key])
         if len(ys) > 1:
             kit.wire(self.top, kit.METAL2, [(x, min(ys)), (x, max(ys))], LINE)
         if net in self.ports:
