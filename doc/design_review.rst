@@ -7,7 +7,7 @@ waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from the CI run of revision 4261974, at tt (3.3 V,
+Unless a line says otherwise, a result comes from the CI run of revision facfe09, at tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
 that order. In that run every whole-circuit bench simulates the comparator ``narsen_cmp`` and
 the trim DAC ``narsen_trim`` from the extraction of their drawn layouts (transistors and wiring
@@ -81,8 +81,8 @@ comes from the model, which is not built yet.
      - serious
      - Each step is its own transient; a search brackets ±4 mV and halves to 0.25 mV.
      - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. On the
-       extracted comparator and DAC a trim run takes 19 or 20 transients: 404 s at tt, 399 s at
-       ss_cold and 345 s at ff_hot on one core, and 239 to 454 s across the mismatch samples,
+       extracted comparator and DAC a trim run takes 19 or 20 transients: 244 s at tt, 237 s at
+       ss_cold and 193 s at ff_hot on one core, and 191 to 259 s across the mismatch samples,
        while the other benches of the run share the machine's 8 cores. Schematic (070e532): 19
        to 21 transients, 179 s at tt and 228 s at ss_cold.
    * - O1

@@ -31,7 +31,7 @@ Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim ca
 
 ## Results
 
-The figures below come from the CI run of revision 4261974 (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model yet. That run ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn block, and what it missed stands in `signoff/pending`.
+The figures below come from the CI run of revision facfe09 (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model yet. That run ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn block, and what it missed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
 | Trip at midscale before trim (reported) | none | 131.9 to 143.6 mV |
 
-The trim code after the search is 11 at the three corners and 9 to 12 across the samples. A trim run took 19 or 20 transients and 239 to 454 s on one core (404 s at tt and 399 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
+The trim code after the search is 11 at the three corners and 9 to 12 across the samples. A trim run took 19 or 20 transients and 191 to 259 s on one core (244 s at tt and 237 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
 
 ## Use
 
@@ -96,7 +96,7 @@ Run the tests (the two layouts, the unit tests, the rule script, then `signoff r
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 18.5 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 16.0 minutes on 8 cores.
 
 ## Layout
 
