@@ -159,21 +159,26 @@ class Bench:
     def run(self, name, text, timeout=600):
         """Run one deck; return its raw vectors."""
         self.count += 1
-        folder = self.folder / f"{self.count:02d}_{name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "run.sp").write_text(text)
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{folder}: ngspice timed out") from error
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if re.search(r"timestep too small", log, re.I):
-            raise TimestepError(f"{folder}: timestep too small, see run.log")
-        # Pass a singular matrix that gmin stepping resolved, because the trim tool judges
-        # the operating point itself.
-        if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-            raise SimulationError(f"{folder}: ngspice failed, see run.log")
-        return rawfile.read(folder / "out.raw")
+        return run_deck(self.folder / f"{self.count:02d}_{name}", text, timeout)
+
+
+def run_deck(folder, text, timeout=600):
+    """Run one deck in its own folder; return the vectors of its out.raw."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{folder}: ngspice timed out") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if re.search(r"timestep too small", log, re.I):
+        raise TimestepError(f"{folder}: timestep too small, see run.log")
+    # Pass a singular matrix that gmin stepping resolved, because the callers judge the
+    # operating point themselves.
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise SimulationError(f"{folder}: ngspice failed, see run.log")
+    return rawfile.read(folder / "out.raw")
