@@ -247,3 +247,35 @@ estimated wire loads that the schematic carried before the block was drawn:
    * - LADA
      - 5 fF
      - 29.7 fF (13.0 fF of it to BASE1, whose tracks run beside it in A0 and A2)
+
+Planted fault
+-------------
+
+The circuit fault ``trim_bits_swapped`` gives the steering switches of bits 3 and 4 each
+other's trim lines, in the schematic and in the script's device table alike, so LVS still
+matches. The 16 LSB rung then follows TRIM3 and the 8 LSB rung follows TRIM4. Codes 0 and 31
+keep 24 and 55 LSB, but code 16 gives 32 LSB instead of 40, and codes 8 to 15 come out above
+codes 16 to 23. Because the bench takes its step from code 16, ``trim_law`` should read 6 LSB
+at code 0 and 13.75 LSB at code 31.
+
+The sign-off run of revision db139ab applied the fault to a copy, drew the layouts again with
+``make layout`` and caught it by ``trim_law`` at 13.58 to 13.64 LSB across the three corners.
+The figures below come from ``signoff sim signoff/narsen_trim.toml trim_law --corner tt`` on
+the extracted layout, with and without the patch applied to a copy. On that copy the kit's DRC
+found no violation and LVS matched 52 devices and 10 ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the fault
+     - With the fault
+   * - I1 + I2 at codes 0, 16 and 31
+     - 1.228, 2.042, 2.806 uA
+     - 1.228, 1.636, 2.806 uA
+   * - Error at codes 0 and 31
+     - 0.061, -0.023 LSB
+     - 6.03, 13.61 LSB
+   * - ``trim_law``
+     - 0.061 LSB
+     - 13.61 LSB

@@ -109,6 +109,7 @@ This writes `build/gds/narsen_cmp.gds` and `build/gds/narsen_trim.gds`. `doc/lay
 - `signoff run signoff/narsen_cmp.toml` and `signoff run signoff/narsen_trim.toml` run the kit's DRC, LVS against `cells/`, the extraction, and each block's own row on its extracted netlist at tt, ss_cold and ff_hot: the comparator's delay from a current step (`cmp_delay`) and the DAC's current at codes 0, 16 and 31 against its law (`trim_law`).
 - `signoff/narsen.toml` names the two GDS files as the layouts of their cells, so every whole-circuit bench simulates the extracted comparator and DAC (transistors and wiring capacitance) with the other four leaves from their schematics.
 - The layout fault `tests/faults/cmp_dummy_drain.patch` wires a dummy's drain of the comparator's pMOS mirror row to MID. The comparator's configuration applies it to a copy and expects LVS to fail.
+- The circuit fault `tests/faults/trim_bits_swapped.patch` swaps the trim lines of the DAC's bits 3 and 4 in the schematic and in the layout script, so LVS still matches and code 16 gives 32 LSB instead of 40. The DAC's configuration applies it to a copy, draws the layouts again and expects `trim_law` to fail (see "Trim DAC layout", section "Planted fault").
 - `make rules` runs `layout/rules.py`, the project's own measurement of LU.b and of the wide-metal spacings on Metal1 to Metal5 and TopMetal2, on both GDS files. It prints each rule's count of violations and fails on any, or when a file or a layer that it needs is missing (`doc/rules.rst`). `make test` runs it.
 
 `make crossings` runs each block bench under `benches/blocks/` at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, slow and hot, fast and cold, and the passives against typical transistors). It is not part of CI.
