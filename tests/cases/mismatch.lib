@@ -1,0 +1,12 @@
+* Mismatch figures in the kit's form, with values of their own
+
+* ngspice mismatch parameters
+.param sg13g2_hv_nmos_delvto_mm  = 0.008
+.param sg13g2_hv_nmos_factuo_mm  = 0.006
+.param sg13g2_hv_nmos_dw_mm      = 3e-9
+.param sg13g2_hv_nmos_dl_mm      = 3e-9
+
+.param sg13g2_hv_pmos_delvto_mm  = 0.005
+.param sg13g2_hv_pmos_factuo_mm  = 0.003
+.param sg13g2_hv_pmos_dw_mm      = 3e-9
+.param sg13g2_hv_pmos_dl_mm      = 3e-9
