@@ -9,7 +9,7 @@ class RawFileError(ValueError):
 
 
 def read(path):
-    """Return {vector name: array} of a real-valued binary or ASCII raw file."""
+    """Return {vector name: array} of a binary or ASCII raw file, complex for an AC run."""
     path = Path(path)
     if not path.is_file():
         raise RawFileError(f"{path}: no raw file")
@@ -40,23 +40,33 @@ def read(path):
         fields[key.strip().lower()] = value.strip()
     if binary is None or not names:
         raise RawFileError(f"{path}: no data section")
-    if "complex" in fields.get("flags", "").lower():
-        raise RawFileError(f"{path}: complex data is not read here")
+    complex_data = "complex" in fields.get("flags", "").lower()
+    width = 2 if complex_data else 1
     try:
         points = int(fields["no. points"])
     except (KeyError, ValueError) as error:
         raise RawFileError(f"{path}: no point count") from error
     if binary:
-        body = data[offset:offset + 8 * points * len(names)]
-        if len(body) != 8 * points * len(names):
+        size = 8 * width * points * len(names)
+        body = data[offset:offset + size]
+        if len(body) != size:
             raise RawFileError(f"{path}: data cut short")
-        table = np.frombuffer(body, dtype="<f8").reshape(points, len(names))
+        table = np.frombuffer(body, dtype="<f8").reshape(points, len(names) * width)
     else:
         tokens = data[offset:].split()
         numbers = [t for k, t in enumerate(tokens) if k % (len(names) + 1) != 0]
         if len(numbers) != points * len(names):
             raise RawFileError(f"{path}: data cut short")
-        table = np.array([float(t) for t in numbers]).reshape(points, len(names))
+        # Each complex value is written as real,imaginary
+        try:
+            values = [float(part) for number in numbers for part in number.split(b",")]
+        except ValueError as error:
+            raise RawFileError(f"{path}: garbled value") from error
+        if len(values) != points * len(names) * width:
+            raise RawFileError(f"{path}: garbled value")
+        table = np.array(values).reshape(points, len(names) * width)
+    if complex_data:
+        table = table[:, 0::2] + 1j * table[:, 1::2]
     if not np.all(np.isfinite(table)):
         raise RawFileError(f"{path}: non-finite values")
     return {name: table[:, k].copy() for k, name in enumerate(names)}

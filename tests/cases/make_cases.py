@@ -7,17 +7,18 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 
 
-def raw_text(names, table, binary=True):
+def raw_text(names, table, binary=True, plot="Transient Analysis", flags="real"):
     header = [
         "Title: narsen reader case, written by tests/cases/make_cases.py",
         "Date: none",
-        "Plotname: Transient Analysis",
-        "Flags: real",
+        f"Plotname: {plot}",
+        f"Flags: {flags}",
         f"No. Variables: {len(names)}",
         f"No. Points: {len(table)}",
         "Variables:",
     ]
-    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    kinds = [names[0] if names[0] in ("time", "frequency") else "time"] + ["voltage"] * len(names)
+    header += [f"\t{k}\t{name}\t{kinds[k]}" for k, name in enumerate(names)]
     if binary:
         return ("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes()
     lines = []
@@ -38,6 +39,13 @@ def main():
     garbled = bytearray(good)
     garbled[20:60] = b"\x00\xff" * 20
     (HERE / "garbled.raw").write_bytes(bytes(garbled))
+
+    # Write a single pole as an AC run, each value as real and imaginary parts
+    frequency = np.logspace(1, 9, 33)
+    gain = 1000 / (1 + 1j * frequency / 1e3)
+    pairs = np.column_stack([frequency, np.zeros_like(frequency), gain.real, gain.imag])
+    (HERE / "pole.raw").write_bytes(raw_text(["frequency", "loop"], pairs, plot="AC Analysis",
+                                             flags="complex"))
     print(f"wrote raw cases in {HERE}")
 
 
