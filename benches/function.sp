@@ -26,6 +26,9 @@ save i(viref) i(vea) i(vout) i(vcmp) i(vtrim) i(vstart)
 save v(xpower.drain) v(xpower.source) @n.xpower.xmdrv.nsg13_hv_nmos[vdss]
 tran 20n 115u 0 20n
 
+* Keep the waveform for the datasheet
+write function.raw v(rail) v(ovp)
+
 * Regulation before the steps
 meas tran rail_v avg v(rail) from=50u to=58u
 meas tran rail_min min v(rail) from=50u to=58u

@@ -34,6 +34,7 @@ meas ac pm_phase find loop_deg at=pm_ugf_hz
 let pm_deg = 180 + pm_phase
 echo "pm_deg = $&pm_deg"
 echo "pm_ugf_hz = $&pm_ugf_hz"
+write loop.raw loop_db loop_deg
 
 * All loops, broken at the amplifier input
 alter @vsense[acmag] = 0
