@@ -9,7 +9,10 @@ BENCHES := function hold loop startup idle overshoot trim ctrl_range
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
 
-.PHONY: all deps gmid layout rules tt unit signoff pending test crossings clean
+SIGNOFF_BUILD ?= build/signoff/narsen
+RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+
+.PHONY: all deps gmid layout rules tt unit signoff pending test crossings datasheet clean
 
 all: gmid layout
 
@@ -59,6 +62,10 @@ crossings:
 	  $(PYTHON) tools/runblock.py $$deck --corner $$corner --folder $$folder > $$folder.out 2>&1 \
 	    || echo "FAILED: $$deck at $$corner"; \
 	  grep -E '^[a-z_0-9]+ = ' $$folder.out || echo "NO FIGURES: $$deck at $$corner"; done; done
+
+# Draw the datasheet's figures and table from a finished signoff run
+datasheet: layout
+	$(PYTHON) tools/datasheet.py --build $(SIGNOFF_BUILD) --run "$(RUN)"
 
 clean:
 	rm -rf build
