@@ -4,7 +4,8 @@ import time
 
 from .search import find_trip
 from .spice import SimulationError
-from .trim import TARGET_MV, benches, log, midscale_code, release, step_sources, trips
+from .spice import step_sources
+from .trim import TARGET_MV, benches, log, midscale_code, release, trips
 
 R1 = 60e3
 FLOOR_V = 0.45

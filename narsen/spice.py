@@ -9,6 +9,8 @@ from . import rawfile
 ROOT = Path(__file__).resolve().parent.parent
 OPTIONS = ".option method=gear reltol=1e-4"
 MIDSCALE = 16
+STEP_AT = 200e-9
+EDGE = 10e-9
 
 
 class SimulationError(RuntimeError):
@@ -31,11 +33,23 @@ def nominal_header(header, temp=27, vdd=3.3):
     return "\n".join(lines) + "\n"
 
 
+def design_header(header):
+    """Copy of a header without the mismatch draw, for the design's own block parameters."""
+    return re.sub(r"^(\s*\.lib\s+\S+\s+\S+?)_mismatch\b", r"\1", header, flags=re.M | re.I)
+
+
 def code_params(code):
     if not 0 <= code <= 31:
         raise ValueError(f"code {code} out of range")
     bits = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(5))
     return f".param {bits}\n"
+
+
+def step_sources(step_mv, vdd):
+    """Supply and the rail step at SENSE, with a 10 ns edge."""
+    height = step_mv / 1000
+    return (f"Vdd vdd 0 {vdd}\n"
+            f"Vstep sense rail PWL(0 0 {STEP_AT} 0 {STEP_AT + EDGE} {height})\n")
 
 
 def spiceinit():

@@ -1,4 +1,5 @@
 """Production trim of the trip point"""
+import argparse
 import os
 import sys
 import time
@@ -6,37 +7,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import blocks, corners, measure, model
 from .search import find_trip
-from .spice import (MIDSCALE, Bench, SimulationError, TimestepError, instance_names,
-                    nominal_header)
+from .spice import (EDGE, MIDSCALE, ROOT, STEP_AT, Bench, SimulationError, TimestepError,
+                    design_header, instance_names, nominal_header, step_sources)
 
 TARGET_MV = 120.0
 LSB_MV = TARGET_MV / 40
 EXPECTED_SHIFT_MV = 12.0
-STEP_AT = 200e-9
-EDGE = 10e-9
 STEP_RUN = 2.5e-6
 RAMP_RATE = 0.5e-6 / 1e-3
 FAST = 20e-6
 RELEASE_MAX_STEPS = (100e-9, 70e-9, 50e-9, 35e-9)
+CELLS = ("narsen_iref", "narsen_ea", "narsen_out", "narsen_cmp", "narsen_trim", "narsen_start")
 ISUM_NOMINAL = 2.0e-6
 
 
 def log(text):
     print(f"trim: {text}", flush=True)
-
-
-def code_for(midscale_trip_mv):
-    """Code whose DAC factor (24 + code)/40 brings the midscale trip to the target."""
-    code = round(40 * TARGET_MV / midscale_trip_mv - 24)
-    return int(min(31, max(0, code)))
-
-
-def step_sources(step_mv, vdd):
-    height = step_mv / 1000
-    return (f"Vdd vdd 0 {vdd}\n"
-            f"Vstep sense rail PWL(0 0 {STEP_AT} 0 {STEP_AT + EDGE} {height})\n")
 
 
 def check_regulation(vectors, vdd):
@@ -49,7 +37,7 @@ def check_regulation(vectors, vdd):
 def step_run(bench, code, step_mv, vdd, power=""):
     text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code,
                       step_sources(step_mv, vdd), f"tran 1n {STEP_AT + STEP_RUN}",
-                      "v(ovp) v(rail)", power)
+                      f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}", power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)
     check_regulation(vectors, vdd)
     return vectors
@@ -59,9 +47,13 @@ def ovp_edges(vectors, vdd):
     return measure.count_edges(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
 
 
-def trips(bench, code, step_mv, vdd, power=""):
-    tripped = ovp_edges(step_run(bench, code, step_mv, vdd, power), vdd) > 0
+def trips(bench, code, step_mv, vdd, power="", quiet=None):
+    """One step; a step that does not trip is kept in quiet as the loop's response."""
+    vectors = step_run(bench, code, step_mv, vdd, power)
+    tripped = ovp_edges(vectors, vdd) > 0
     log(f"code {code}, step {step_mv:.2f} mV: {'trips' if tripped else 'no trip'}")
+    if quiet is not None and not tripped and step_mv > quiet.get("step_mv", 0.0):
+        quiet.update(step_mv=step_mv, vectors=vectors)
     return tripped
 
 
@@ -154,12 +146,39 @@ def release(bench, code, vdd, power="", name="release"):
     return {"ratio": ratio, "rise": rise, "fall": fall, "ctrl": ctrl, "margins": margins}
 
 
-def benches(default_folder):
-    """Supply and benches at 27 C and 3.3 V and at the corner, from signoff's environment."""
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def arguments(default_folder, argv=None):
+    """Corner, seed and netlist from the command line, or signoff's environment."""
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of the specification, outside signoff")
+    parser.add_argument("--seed", type=int, help="mismatch sample, outside signoff")
+    parser.add_argument("--netlist", type=Path,
+                        help="cells to simulate (default: the schematic cells)")
+    parser.add_argument("--folder", type=Path, default=Path(default_folder))
+    return parser.parse_args(argv)
+
+
+def schematic_netlist(folder):
+    """The six leaf cells as drawn in schematic, in one file."""
+    path = folder / "cells.spice"
+    path.write_text("".join((ROOT / f"cells/{cell}.spice").read_text() + "\n" for cell in CELLS))
+    return path
+
+
+def benches(default_folder, argv=None):
+    """Supply and benches at 27 C and 3.3 V and at the corner."""
+    args = arguments(default_folder, argv)
+    if args.corner:
+        folder = args.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        header = corners.header(args.corner, args.seed)
+        vdd = corners.corners()[args.corner]["vdd"]
+        netlist = args.netlist or schematic_netlist(folder)
+        log(f"corner {args.corner}, seed {args.seed}, cells from {netlist}")
+    else:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ.get("SIGNOFF_DIR", default_folder))
+        vdd = float(os.environ["SIGNOFF_VDD"])
     nominal = Bench(folder / "nominal", nominal_header(header), netlist)
     corner = Bench(folder / "corner", header, netlist)
 
@@ -170,19 +189,34 @@ def benches(default_folder):
 
 
 def midscale_code(nominal):
-    """Trip at midscale, 27 C and 3.3 V, and the code that the DAC law gives for it."""
+    """Trip at midscale, 27 C and 3.3 V, and the code that the model gives for it.
+
+    The model's parameters come from block runs of the design at the run's process, 27 C and
+    3.3 V, and its loop response from the highest midscale step that did not trip.
+    """
     log("searching the trip at midscale, 27 C, 3.3 V")
-    untrimmed, _ = find_trip(lambda s: trips(nominal, MIDSCALE, s, 3.3),
+    quiet = {}
+    untrimmed, _ = find_trip(lambda s: trips(nominal, MIDSCALE, s, 3.3, quiet=quiet),
                              TARGET_MV + EXPECTED_SHIFT_MV)
-    code = code_for(untrimmed)
-    log(f"untrimmed trip {untrimmed:.2f} mV, code {code}")
+    if "vectors" not in quiet:
+        raise SimulationError("no midscale step below the trip to take the loop's response from")
+    response = blocks.shape_from(quiet["vectors"], STEP_AT, quiet["step_mv"] / 1e3)
+    block = blocks.characterise(nominal.folder.parent / "model", design_header(nominal.header),
+                                nominal.netlist, 27.0, 3.3, responses=[response])
+    code, curve = model.trim_code(model.Curve(block), untrimmed / 1e3)
+    log(f"untrimmed trip {untrimmed:.2f} mV, code {code}, model trip "
+        f"{curve[code] * 1e3:.2f} mV")
     return untrimmed, code
 
 
-def main():
+def main(argv=None):
     start = time.time()
-    vdd, nominal, corner = benches("build/trim")
-    untrimmed, code = midscale_code(nominal)
+    vdd, nominal, corner = benches("build/trim", argv)
+    try:
+        untrimmed, code = midscale_code(nominal)
+    except model.TrimRangeError as error:
+        log(f"no code: {error}")
+        return 1
 
     # Check the programmed code one step either side
     low = trips(nominal, code, TARGET_MV - LSB_MV, 3.3)

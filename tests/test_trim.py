@@ -1,13 +1,47 @@
 """Trim tool arithmetic"""
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
+from test_model import R1, TAU, exponential_block
 
-from narsen import spice, trim
+from narsen import blocks, spice, trim
 
 
-@pytest.mark.parametrize("trip, code", [(120.0, 16), (132.0, 12), (105.0, 22), (200.0, 0), (80.0, 31)])
-def test_code_from_dac_law(trip, code):
-    assert trim.code_for(trip) == code
+def synthetic_trim(monkeypatch, tmp_path, trip_mv):
+    """Trim tool on a circuit that trips at a known step and a model of known curve."""
+    def trips(bench, code, step_mv, vdd, power="", quiet=None):
+        tripped = step_mv >= trip_mv
+        if quiet is not None and not tripped and step_mv > quiet.get("step_mv", 0.0):
+            time = np.linspace(0, 5e-6, 5001)
+            after = np.clip(time - spice.STEP_AT, 0, None)
+            drop = np.where(time > spice.STEP_AT, step_mv / 1e3 / R1 * np.exp(-after / TAU), 0)
+            quiet.update(step_mv=step_mv, vectors={"time": time, "v(ctrl)": 1.1 + 0 * time,
+                                                   blocks.FOLLOWER: 4e-6 - drop})
+        return tripped
+
+    monkeypatch.setattr(trim, "trips", trips)
+    monkeypatch.setattr(blocks, "characterise", lambda *args, **kwargs: exponential_block())
+    bench = SimpleNamespace(folder=tmp_path / "nominal", header="* header",
+                            netlist=tmp_path / "cells.spice")
+    return bench
+
+
+def test_trim_code_from_a_synthetic_curve(monkeypatch, tmp_path):
+    # 132 mV at midscale is the model's own trip, so code 12 gives 119.4 mV
+    bench = synthetic_trim(monkeypatch, tmp_path, 132.0)
+    untrimmed, code = trim.midscale_code(bench)
+    assert untrimmed == pytest.approx(132.0, abs=0.13)
+    assert code == 12
+
+
+def test_trip_outside_the_trim_range_gives_no_code(monkeypatch, tmp_path, capsys):
+    bench = synthetic_trim(monkeypatch, tmp_path, 190.0)
+    monkeypatch.setattr(trim, "benches", lambda *args: (3.3, bench, bench))
+    assert trim.main([]) == 1
+    output = capsys.readouterr().out
+    assert "no code" in output and "outside the trim range" in output
+    assert "code =" not in output
 
 
 def test_triangle_slow_through_both_thresholds():

@@ -1,0 +1,248 @@
+"""Block runs for the model's parameters"""
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .model import excess_charge
+from .spice import (MIDSCALE, STEP_AT, Bench, SimulationError, code_params, nominal_header,
+                    run_deck, step_sources)
+
+R_STRING_UNITS = 5
+VREF = 0.6
+HOLD_ABOVE = 0.2
+RESPONSE_SPAN = 4e-6
+RESPONSE_POINTS = 2001
+CHARGE_RUN = 2e-6
+CHARGE_START = 50e-9
+CHARGE_STEPS = 7
+FOLLOWER = "@n.xdut.xcore.xout.xmf.nsg13_hv_nmos[ids]"
+RESPONSE_CODE = 31
+
+
+def log(text):
+    print(f"blocks: {text}", flush=True)
+
+
+def set_name(temp, vdd):
+    return f"{temp:g}C_{vdd:g}V"
+
+
+def vector(vectors, name):
+    # ngspice writes a vector as v(name) or i(name) by its type
+    for key in (name, f"v({name})", f"i({name})"):
+        if key in vectors and len(vectors[key]):
+            return vectors[key]
+    raise SimulationError(f"no {name} in the run")
+
+
+def scalar(vectors, name):
+    return float(vector(vectors, name)[-1])
+
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([title, header, f".include {Path(netlist).resolve()}", body,
+                      ".control", control, ".endc", ".end", ""])
+
+
+def bias_and_dac(code):
+    """Reference converter from VREF through 1 kOhm, and the DAC at a code."""
+    return "\n".join([
+        "Vsup vdd 0 {vdd}",
+        "Vref vref_source 0 0.6",
+        "Rref vref_source vref 1k",
+        "Xiref vdd 0 vref pbias rstr rstr su narsen_iref",
+        code_params(code).strip(),
+        *(f"Etrim{k} trim{k} 0 vdd 0 {{bit{k}}}" for k in range(5)),
+        "Xtrim vdd 0 pbias trim4 trim3 trim2 trim1 trim0 i1 i2 narsen_trim",
+    ])
+
+
+def comparator_body(code, vctrl, source):
+    """Comparator with CTRL held and a follower stand-in, biased by its own blocks."""
+    return "\n".join([
+        bias_and_dac(code),
+        f"Vctrl ctrlx 0 {vctrl}",
+        "Vsink ctrlx ctrl 0",
+        "* Follower stand-in: the sink current less the overshoot current",
+        "Ffollow sns ctrlx Vsink 1",
+        f"Iov ctrlx sns {source}",
+        "Xdut vdd 0 sns ctrl i1 i2 ovp pbias 0 narsen_cmp",
+        "* Next stage and pin load",
+        "XLN ovpl ovp 0 0 sg13_hv_nmos w=0.5u l=0.5u",
+        "XLP ovpl ovp vdd vdd sg13_hv_pmos w=1u l=0.5u",
+        "Cload ovp 0 50f",
+    ])
+
+
+def divider(folder, header, netlist):
+    """R1 from the amplifier's divider, with FB held at VREF."""
+    body = "\n".join([
+        "Vsup vdd 0 {vdd}",
+        "Vref vref 0 0.6",
+        "Vfb fb 0 0.6",
+        "Vsense sense 0 1.2",
+        "Vctrl ctrl 0 1.1",
+        "Vbias pbias 0 {vdd-1}",
+        "Xea vdd 0 vref sense fb fb eao ctrl pbias vref narsen_ea",
+        "Reao eao 0 1g",
+    ])
+    control = "\n".join([
+        "op",
+        "let low = i(vsense)",
+        "set low_v = $&low",
+        "alter vsense dc=1.3",
+        "op",
+        "let r1 = 0.1/($low_v - i(vsense))",
+        "write out.raw r1",
+    ])
+    vectors = run_deck(folder, deck("narsen model divider", header, netlist, body, control))
+    return scalar(vectors, "r1")
+
+
+def threshold(folder, header, netlist, code, vctrl):
+    """Rising threshold current of the comparator, with TRIP held just above the inverter's."""
+    body = comparator_body(code, vctrl, "2u")
+    body += "\nVtrip xdut.trip 0 1.5"
+    control = "\n".join([
+        "dc vtrip 0.5 2.5 0.005",
+        "let half = v(vdd)/2",
+        "meas dc vm when v(xdut.flag)=half",
+        f"let held = vm + {HOLD_ABOVE}",
+        "set held_v = $&held",
+        "alter vtrip dc=$held_v",
+        "set threshold_v = 2e-6",
+        # Move Iov onto the threshold, so the held node carries almost nothing
+        *3 * ["op", "let threshold = $threshold_v + i(vtrip)", "set threshold_v = $&threshold",
+              "alter iov dc=$threshold_v"],
+        "op",
+        "let it = $threshold_v",
+        "let residual = i(vtrip)",
+        "let flag = v(xdut.flag)",
+        "let sns_v = v(sns)",
+        "let rstr_v = v(rstr)",
+        "write out.raw it residual flag sns_v rstr_v",
+    ])
+    vectors = run_deck(folder, deck("narsen model threshold", header, netlist, body, control))
+    it = scalar(vectors, "it")
+    if not 0.3e-6 < it < 5e-6 or abs(scalar(vectors, "residual")) > 1e-3 * it:
+        raise SimulationError(f"{folder}: threshold {it:.4g} A did not settle")
+    return {"threshold": it, "sns": scalar(vectors, "sns_v"), "rstr": scalar(vectors, "rstr_v")}
+
+
+def dac(folder, header, netlist, vsns):
+    """I1 + I2 at every code, the outputs held at the comparator's SNS level."""
+    # Sweep one source through the codes, each bit a digit of its level
+    bits = [f"Btrim{k} trim{k} 0 V = {{vdd}} * (floor((v(code) + 0.5)/{2 ** k}) "
+            f"- 2*floor((v(code) + 0.5)/{2 ** (k + 1)}))" for k in range(5)]
+    body = "\n".join([
+        "Vsup vdd 0 {vdd}",
+        "Vref vref_source 0 0.6",
+        "Rref vref_source vref 1k",
+        "Xiref vdd 0 vref pbias rstr rstr su narsen_iref",
+        "Vcode code 0 0",
+        *bits,
+        "Xtrim vdd 0 pbias trim4 trim3 trim2 trim1 trim0 o1 o2 narsen_trim",
+        f"Vo1 i1 0 {vsns}",
+        f"Vo2 i2 0 {vsns}",
+        "Vm1 i1 o1 0",
+        "Vm2 i2 o2 0",
+    ])
+    control = "dc vcode 0 31 1\nlet total = i(vm1) + i(vm2)\nwrite out.raw total"
+    vectors = run_deck(folder, deck("narsen model dac", header, netlist, body, control))
+    currents = [float(value) for value in vector(vectors, "total")]
+    if len(currents) != 32 or min(currents) <= 0:
+        raise SimulationError(f"{folder}: DAC output missing or not positive at every code")
+    return currents
+
+
+def charge(folder, header, netlist, code, vctrl, vdd, it, response):
+    """Node charge: the comparator's trip against an input shaped as the loop's response.
+
+    The input is the measured response scaled to a peak; the lowest peak that trips, and the
+    excess charge above the threshold that it carries, define the node charge.
+    """
+    time, shape = response["time"], response["h"] / np.max(response["h"])
+    keep = np.concatenate([np.arange(0, 60, 2), np.arange(60, len(time), 20)])
+
+    def trips(peak, run):
+        points = " ".join(f"{CHARGE_START + time[k]:.9g} {peak * shape[k]:.6g}" for k in keep)
+        body = comparator_body(code, vctrl, f"PWL(0 0 {CHARGE_START} 0 {points})")
+        # Stop at the trip, since only whether it comes matters
+        control = "\n".join([f"stop when v(ovp) > {vdd / 2}",
+                             f"tran 2n {CHARGE_START + CHARGE_RUN} 0 2n",
+                             "write out.raw v(ovp)"])
+        vectors = run_deck(folder / f"{run:02d}", deck("narsen model charge", header, netlist,
+                                                       body, control))
+        return np.max(vectors["v(ovp)"]) > vdd / 2
+
+    low, high = it, 1.4 * it
+    if not trips(high, 0):
+        raise SimulationError(f"{folder}: no trip at a peak of {high:.4g} A")
+    for run in range(1, CHARGE_STEPS + 1):
+        middle = 0.5 * (low + high)
+        if trips(middle, run):
+            high = middle
+        else:
+            low = middle
+    peak = 0.5 * (low + high)
+    return excess_charge(time, peak * shape, it)
+
+
+def response_deck(bench, code, step_v, vdd):
+    """Whole circuit, one step of the rail under the trip, the follower's current saved."""
+    saves = f"v(ovp) v(rail) v(ctrl) {FOLLOWER}"
+    text = bench.deck(f"narsen loop response {step_v * 1e3:.1f} mV", code,
+                      step_sources(step_v * 1e3, vdd),
+                      f"save {saves}\ntran 1n {STEP_AT + RESPONSE_SPAN}", saves)
+    return text, STEP_AT
+
+
+def response(bench, code, step_v, vdd):
+    """Sensed current per volt of step against time from the step, and CTRL before it."""
+    text, start = response_deck(bench, code, step_v, vdd)
+    vectors = bench.run(f"response_{step_v * 1e3:.1f}mV", text)
+    return shape_from(vectors, start, step_v)
+
+
+def shape_from(vectors, start, step_v):
+    time = vectors["time"]
+    current = vector(vectors, FOLLOWER)
+    before = float(np.interp(start - 1e-9, time, current))
+    grid = np.linspace(0.0, RESPONSE_SPAN, RESPONSE_POINTS)
+    h = (before - np.interp(start + grid, time, current)) / step_v
+    if np.max(h) <= 0:
+        raise SimulationError("the follower's current did not fall after the step")
+    ctrl = float(np.interp(start - 1e-9, time, vector(vectors, "ctrl")))
+    return {"step": step_v, "time": grid, "h": h, "ctrl": ctrl}
+
+
+def characterise(folder, header, netlist, temp, vdd, steps=(), responses=()):
+    """One parameter set from block runs at a temperature and supply.
+
+    The loop's responses are measured at the given steps, or taken as given.
+    """
+    start = time.time()
+    text = nominal_header(header, temp, vdd)
+    bench = Bench(folder / "loop", text, netlist)
+
+    # Measure the loop's sensed-current response, which also gives CTRL in regulation
+    responses = list(responses) + [response(bench, RESPONSE_CODE, step, vdd) for step in steps]
+    ctrl = responses[0]["ctrl"]
+
+    # Measure the blocks around that level
+    r1 = divider(folder / "divider", text, netlist)
+    held = threshold(folder / "threshold", text, netlist, MIDSCALE, ctrl)
+    currents = dac(folder / "dac", text, netlist, held["sns"])
+    iref = held["rstr"] / (R_STRING_UNITS * r1)
+    offset = held["threshold"] - currents[MIDSCALE]
+    middle = min(responses, key=lambda item: abs(item["step"] - r1 * held["threshold"]))
+    node_charge = charge(folder / "charge", text, netlist, MIDSCALE, ctrl, vdd,
+                         held["threshold"], middle)
+    log(f"{set_name(temp, vdd)}: R1 {r1 / 1e3:.3f} kOhm, IREF {iref * 1e6:.4f} uA, offset "
+        f"{offset * 1e9:+.1f} nA, node charge {node_charge * 1e15:.1f} fC, CTRL {ctrl:.3f} V, "
+        f"{time.time() - start:.0f} s")
+    return {"temp": temp, "vdd": vdd, "r1": r1, "iref": iref, "dac": currents,
+            "offset": offset, "charge": node_charge, "ctrl": ctrl, "sns": held["sns"],
+            "time": responses[0]["time"],
+            "responses": [{"step": item["step"], "h": item["h"]} for item in responses]}
