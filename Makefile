@@ -12,7 +12,7 @@ CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
 SIGNOFF_BUILD ?= build/signoff/narsen
 RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all deps gmid layout rules tt unit signoff pending test crossings datasheet clean
+.PHONY: all deps gmid layout rules tt unit signoff pending test crossings static-trip datasheet clean
 
 all: gmid layout
 
@@ -62,6 +62,12 @@ crossings:
 	  $(PYTHON) tools/runblock.py $$deck --corner $$corner --folder $$folder > $$folder.out 2>&1 \
 	    || echo "FAILED: $$deck at $$corner"; \
 	  grep -E '^[a-z_0-9]+ = ' $$folder.out || echo "NO FIGURES: $$deck at $$corner"; done; done
+
+# Compare the static and the step trip with the model at tt, outside CI
+static-trip:
+	$(PYTHON) -m narsen.model_bench --static --temp 27 --vdd 3.3 --folder build/static_trip \
+	  --header $(SIGNOFF_BUILD)/spec/model/tt/header.spice \
+	  --netlist $(SIGNOFF_BUILD)/spec/model/tt/cells.spice
 
 # Draw the datasheet's figures and table from a finished signoff run
 datasheet: layout

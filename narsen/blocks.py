@@ -192,8 +192,10 @@ def charge(folder, header, netlist, code, vctrl, vdd, it, response):
 def response_deck(bench, code, step_v, vdd):
     """Whole circuit, one step of the rail under the trip, the follower's current saved."""
     saves = f"v(ovp) v(rail) v(ctrl) {FOLLOWER}"
-    text = bench.deck(f"narsen loop response {step_v * 1e3:.1f} mV", code,
-                      step_sources(step_v * 1e3, vdd),
+    # Guide the operating point to regulation, because at -20 C and 3.3 V on the slow
+    # process it otherwise settles with the start-up hold on and the rail at 0 V.
+    sources = step_sources(step_v * 1e3, vdd) + ".nodeset v(rail)=1.2 v(sense)=1.2\n"
+    text = bench.deck(f"narsen loop response {step_v * 1e3:.1f} mV", code, sources,
                       f"save {saves}\ntran 1n {STEP_AT + RESPONSE_SPAN}", saves)
     return text, STEP_AT
 
@@ -207,6 +209,9 @@ def response(bench, code, step_v, vdd):
 
 def shape_from(vectors, start, step_v):
     time = vectors["time"]
+    rail = vector(vectors, "rail")
+    if abs(rail[0] - 1.2) > 0.05:
+        raise SimulationError(f"the rail starts at {rail[0]:.3f} V, out of regulation")
     current = vector(vectors, FOLLOWER)
     before = float(np.interp(start - 1e-9, time, current))
     grid = np.linspace(0.0, RESPONSE_SPAN, RESPONSE_POINTS)

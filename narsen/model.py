@@ -287,6 +287,13 @@ def report(params, key, curves=None):
         lines.append(f"model_trip_code{code}_mv = {terms['trip'] * 1e3:.3f}")
         lines.append(f"static_trip_code{code}_mv = {terms['static'] * 1e3:.3f}")
         lines.append(f"dac_factor_code{code} = {dac_factor(block, code):.4f}")
+    # Compare with the closed form of an exponential decay at midscale
+    terms = shift_terms(block, MIDSCALE)
+    tau = decay_time(block, terms["static"])
+    closed = exponential_shift(block["charge"], block["r1"], terms["static"], tau)
+    lines.append(f"model: decay time {tau * 1e6:.2f} us, node charge "
+                 f"{block['charge'] * 1e15:.1f} fC, closed-form step trip at code {MIDSCALE} "
+                 f"{(terms['static'] + closed) * 1e3:.2f} mV")
     lines.append(f"noise_mv_rms = {noise_rms(params, block) * 1e3:.3f}")
     lines.append(f"offset_sigma_mv = {block['r1'] * params['sigma_offset'] * 1e3:.3f}")
     lines.append(f"yield_12mv_pct = {100 * result['yield']:.2f}")

@@ -17,6 +17,7 @@ def synthetic_trim(monkeypatch, tmp_path, trip_mv):
             after = np.clip(time - spice.STEP_AT, 0, None)
             drop = np.where(time > spice.STEP_AT, step_mv / 1e3 / R1 * np.exp(-after / TAU), 0)
             quiet.update(step_mv=step_mv, vectors={"time": time, "v(ctrl)": 1.1 + 0 * time,
+                                                   "v(rail)": 1.2 + 0 * time,
                                                    blocks.FOLLOWER: 4e-6 - drop})
         return tripped
 

@@ -1,0 +1,124 @@
+Trip model
+==========
+
+The model in ``narsen/model.py`` predicts the rising trip of the monitor at any trim code,
+temperature and supply from parameters that block runs measure at the same corner. The
+production trim takes its code from it, and the ``model`` bench compares it with the
+transistors.
+
+Static trip
+-----------
+
+A slow overshoot ΔV drives ΔV/R1 through CINT into CTRL, and the comparator trips once that
+current reaches the compared current
+
+    I_T(code) = IREF · D(code) + I_off
+
+where IREF is the reference current (0.6 V over the five R1 units of the string), D is the DAC
+factor, (24 + code)/40 in the design, and I_off is the comparator's offset referred to its
+input. The static trip is R1 · I_T.
+
+Step trip
+---------
+
+A step is judged earlier than a slow overshoot, because the loop pulls the rail back while the
+comparator decides. After a step ΔV the follower's current drops by ΔV · h(t), where h is the
+sensed current per volt of step. Its final value would be 1/R1, but it rises within a few tens
+of nanoseconds, overshoots 1/R1 by one to three percent, holds for about 200 ns and then decays
+as the rail comes down (the decay time from half to a quarter of the peak is about 1.6 us at
+tt). The comparator's node integrates the excess of the sensed current over I_T and trips once
+that charge reaches the node charge Q, so the step trip is the lowest ΔV for which
+
+    max over t of  ∫ (ΔV · h(t) − I_T)⁺ dt  ≥  Q
+
+with the integral clamped at zero while the current is below the threshold. For a sensed
+current that decays as exp(−t/τ) from ΔV/R1, this gives the closed form
+
+    ΔV = V_T + √(2 Q R1 V_T / τ),   V_T = R1 · I_T
+
+which ``model.exponential_shift`` keeps for reference. The measured h is not an exponential,
+and the closed form reads 5 to 10 mV high for it, so the model integrates the measured
+response. The bench prints the trip in three terms: the static trip, the follower's lag
+(I_T over the peak of h, less the static trip, negative where h overshoots 1/R1) and the
+node-charge term (the rest).
+
+Parameters
+----------
+
+Every parameter comes from a block run at the corner's process, temperature and supply. No
+figure is typed in or kept from an earlier run.
+
+=====================  ===========================================================================
+Parameter              Block run
+=====================  ===========================================================================
+R1                     the amplifier's divider with FB held at 0.6 V, SENSE at 1.2 and 1.3 V
+IREF                   the string voltage RSTR over 5 R1, from the reference converter closed on
+                       its own loop with VREF through 1 kOhm
+D(code)                the DAC at every code, biased by the reference converter, its outputs
+                       held at the comparator's SNS level
+I_off                  the comparator's rising threshold with the DAC at code 16 and CTRL at its
+                       regulation level, TRIP held 0.2 V above the inverter's threshold, less
+                       I1 + I2 of the DAC run at code 16
+h(t)                   the whole circuit at code 31, one step just under the trip (1.05 times the
+                       nominal static trip of codes 0, 16 and 31 at the corner, of code 16 at the
+                       other conditions), the follower's drain current against time
+Q                      the comparator block driven by a current shaped as h, the lowest peak that
+                       trips it found by halving, and the excess charge of that peak
+σ(I_off)               the kit's mismatch figures (``sg13g2_moshv_mismatch.lib``: threshold 7 mV·um
+                       and current factor 0.5% for the nMOS, 4.5 mV·um and 0.4% for the pMOS) with
+                       gm and ids of the sink pair XM10/XM11 and the sense pair XM7/XM8 at the
+                       threshold (``narsen/noise.py``)
+noise                  ``.noise`` of the comparator at its rising threshold, input-referred current
+                       integrated from 10 Hz to the noise bandwidth (π/2 times the -3 dB frequency of
+                       the current gain into the held TRIP node)
+=====================  ===========================================================================
+
+The noise is an estimate from ``.noise``, because ngspice's devices make no noise in a
+transient. The model refers it to the rail by R1.
+
+The bench measures a full set at the corner's own temperature and supply, and sets with one
+response at -20, 27 and 105 C (3.3 V) and at 3.0 and 3.6 V (27 C). Between them the model
+interpolates the trip quadratically in temperature and linearly in supply. The parameters go
+through ``params.json`` in the bench's folder, which ``model.load`` checks: a missing file, a
+missing entry, a wrong number of DAC codes or a garbled loop response stops the bench.
+
+Yield
+-----
+
+``model.monte_carlo`` draws 10,000 parts with seed 1. Each part gets an offset from σ(I_off),
+a temperature from -20 to 105 C, a supply from 3.0 to 3.6 V and a reading error of the trim
+search (uniform over its 0.25 mV resolution). It is trimmed at 27 C and 3.3 V as the production
+trim does it, and its trip with the code held is compared with 120 mV. The bench prints the
+share inside ±12 mV (the specification's window) and inside ±6 mV (the stretch window). The
+draw covers code quantisation, offset, temperature and supply. It does not cover the DAC's own
+mismatch, the offset's drift with temperature or the noise, which the bench prints beside it.
+
+Production trim
+---------------
+
+``narsen/trim.py`` searches the step trip at code 16 at 27 C and 3.3 V, measures the model's
+parameters at the same condition (block runs of the design at the run's process, without a
+mismatch draw, and the loop's response from the highest midscale step that did not trip),
+finds the offset that brings the model's midscale trip onto the measurement, and takes the
+code whose model trip is nearest 120 mV. It then programs the pins, checks that the trip lies
+within one step either side, and holds the code at the corner. A midscale trip that puts
+120 mV outside the trim range stops the tool with a message and no code.
+
+Run it at one corner outside signoff with::
+
+    python3 -m narsen.trim --corner ss_cold --seed 3
+
+It simulates the schematic cells unless you give ``--netlist`` (for example the extracted
+cells that a signoff run wrote, ``build/signoff/narsen/spec/trim/tt/cells.spice``). The
+``trim`` bench runs the same code under signoff.
+
+Running the model
+-----------------
+
+The ``model`` bench (``python3 -m narsen.model_bench``) runs under signoff at each corner. It
+prints ``trip_error_mv`` (the largest difference between the model's step trip and the
+transistors' step-searched trip at codes 0, 16 and 31), the model's, the static and the
+transistors' trips at those codes, the DAC factors, ``noise_mv_rms``, ``offset_sigma_mv`` and
+the two yields, and writes ``trip_codes.csv`` and ``trip_temps.csv`` for the datasheet. With a
+parameter file at hand, ``python3 -m narsen.model build/.../params.json --set 27C_3.3V``
+prints the model's figures again without a simulation.
