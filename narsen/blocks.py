@@ -214,7 +214,9 @@ def shape_from(vectors, start, step_v):
         raise SimulationError(f"the rail starts at {rail[0]:.3f} V, out of regulation")
     current = vector(vectors, FOLLOWER)
     before = float(np.interp(start - 1e-9, time, current))
-    grid = np.linspace(0.0, RESPONSE_SPAN, RESPONSE_POINTS)
+    # Keep within the run, which is shorter in the trim's step runs
+    span = min(RESPONSE_SPAN, time[-1] - start)
+    grid = np.linspace(0.0, span, int(round((RESPONSE_POINTS - 1) * span / RESPONSE_SPAN)) + 1)
     h = (before - np.interp(start + grid, time, current)) / step_v
     if np.max(h) <= 0:
         raise SimulationError("the follower's current did not fall after the step")

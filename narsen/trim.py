@@ -35,9 +35,10 @@ def check_regulation(vectors, vdd):
 
 
 def step_run(bench, code, step_mv, vdd, power=""):
+    saves = f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}"
     text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code,
-                      step_sources(step_mv, vdd), f"tran 1n {STEP_AT + STEP_RUN}",
-                      f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}", power)
+                      step_sources(step_mv, vdd), f"save {saves}\ntran 1n {STEP_AT + STEP_RUN}",
+                      saves, power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)
     check_regulation(vectors, vdd)
     return vectors

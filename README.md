@@ -6,6 +6,8 @@ Beyond about 240 mV the overshoot current exceeds the sink and the follower cuts
 
 Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on one 3.0 to 3.6 V supply, from -20 to 105 C.
 
+Narsen has no logic block: the trim code is held at the five TRIM pins by the chip, and the monitor has no clock. The project therefore has no logic bench, no OpenROAD flow and no planted logic fault.
+
 ```
  SENSE ──R1──┬── FB ──► [EA: folded cascode, pMOS in] ──► [OUT: Miller CS stage] ──► follower gate
              R2   │                ▲ VREF                                               │
@@ -112,6 +114,16 @@ This writes `build/gds/narsen_cmp.gds` and `build/gds/narsen_trim.gds`. `doc/lay
 - The circuit fault `tests/faults/trim_bits_swapped.patch` swaps the trim lines of the DAC's bits 3 and 4 in the schematic and in the layout script, so LVS still matches and code 16 gives 32 LSB instead of 40. The DAC's configuration applies it to a copy, draws the layouts again and expects `trim_law` to fail (see "Trim DAC layout", section "Planted fault").
 - `make rules` runs `layout/rules.py`, the project's own measurement of LU.b and of the wide-metal spacings on Metal1 to Metal5 and TopMetal2, on both GDS files. It prints each rule's count of violations and fails on any, or when a file or a layer that it needs is missing (`doc/rules.rst`). `make test` runs it.
 
+## Model and trim
+
+`narsen/model.py` predicts the rising trip at any code, temperature and supply: the static trip R1 (IREF · D(code) + I_off), raised by the follower's lag and by the comparator's node charge against the decaying overshoot. Its parameters come from block runs at the same corner, and it gives the threshold error against code, temperature and supply, the offset's sigma from the kit's mismatch figures, a `.noise` estimate of the comparator's noise and a 10,000-draw yield of the trip after trim. The `model` bench of `signoff/narsen.toml` measures the parameters, prints the model's figures and compares the model with the transistors' step-searched trip at codes 0, 16 and 31 (`trip_error_mv`, row `model_trip`). `doc/model.rst` gives the equations and the block runs.
+
+The production trim tool searches the trip at midscale at 27 C and 3.3 V, takes the code from the model, programs the pins and checks one step either side. The `trim` bench runs it under signoff; a test engineer runs the same code at one corner with:
+
+    python3 -m narsen.trim --corner ss_cold --seed 3
+
+`make static-trip` compares the slow-triangle (static) trip and the step trip with the model at codes 0, 16 and 31 at tt, from the files of a finished signoff run. It is not part of CI.
+
 `make crossings` runs each block bench under `benches/blocks/` at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, slow and hot, fast and cold, and the passives against typical transistors). It is not part of CI.
 
 ## Layout of the repository
@@ -121,8 +133,8 @@ This writes `build/gds/narsen_cmp.gds` and `build/gds/narsen_trim.gds`. `doc/lay
 | `cells/` | one hand-written SPICE subcircuit for each leaf, and the top cell `narsen` |
 | `layout/` | the layout scripts of `narsen_cmp` and `narsen_trim`, their shared row and kit helpers, and the rule script `rules.py` |
 | `benches/` | whole-circuit decks, the bench fixture and power stage, block benches in `benches/blocks/` and the drawn blocks' own benches in `benches/cells/` |
-| `narsen/` | measurement code, the trim search and the production trim tool |
-| `tools/` | the gm/ID sweep (`make gmid`), corner headers and the block-bench runner |
+| `narsen/` | measurement code, the trim search, the production trim tool, the model, its block runs and its bench |
+| `tools/` | the gm/ID sweep (`make gmid`), corner headers, the block-bench runner and the datasheet's figures and table (`make datasheet`) |
 | `signoff/` | the sign-off configurations (the whole circuit, and each drawn block with the kit and corners they share in `signoff/include/drawn.toml`), the locked limits and the pending list |
-| `doc/` | the design review table (`design_review.rst`), the block benches at the crossings (`crossings.rst`), the mismatch runs (`mismatch.rst`), the two layouts (`layout_cmp.rst`, `layout_trim.rst`), the rule script (`rules.rst`) and notes on design failures (`failures/`) |
+| `doc/` | the datasheet (`datasheet.rst`, its figures in `datasheet/` and its generated table `datasheet_table.rst`), the model (`model.rst`), the design review table (`design_review.rst`), the block benches at the crossings (`crossings.rst`), the mismatch runs (`mismatch.rst`), the two layouts (`layout_cmp.rst`, `layout_trim.rst`), the rule script (`rules.rst`) and notes on design failures (`failures/`) |
 | `tests/` | unit tests, their cases (`tests/cases/`: raw files written by `make_cases.py`, layouts drawn by `rule_cases.py`) and the planted faults (`tests/faults/`) |
