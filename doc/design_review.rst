@@ -141,9 +141,19 @@ comes from the model, which is not built yet.
    * - L4
      - A static model misses the step-measured trip by the dynamic shift.
      - serious
-     - The model must carry the shift and the amplifier's recovery.
-     - Not covered: the model is not built yet. ``model_trip`` is listed in
-       ``signoff/pending``.
+     - The model integrates the comparator's node charge against the loop's measured
+       sensed-current response, which carries the follower's and the amplifier's lag
+       (``doc/model.rst``). Its node charge, response and static terms come from block runs at
+       the same corner.
+     - One run outside CI at tt (``python3 -m narsen.model_bench --static``, as
+       ``make static-trip`` runs it, on the extracted cells of the CI run of facfe09, whose
+       layouts are unchanged since): slow-triangle (static) trip 74.86 / 123.60 / 169.38 mV at
+       codes 0 / 16 / 31, model 74.62 / 123.36 / 169.16 mV; step trip 85.21 / 136.30 /
+       183.29 mV, model 85.83 / 136.18 / 182.91 mV. The step reads 10.35 / 12.71 / 13.91 mV
+       above the static trip, and the model meets both within 0.62 mV. The model splits its
+       shift into -2.1 / -2.2 / -1.9 mV of lag (the sensed current overshoots 1/R1) and
+       +13.4 / +15.0 / +15.7 mV of node charge (82.1 fC). In CI the ``model`` bench holds the
+       step figure to 3 mV at every corner (``model_trip``).
    * - L5
      - Rising steps in one run read high.
      - minor
