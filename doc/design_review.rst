@@ -7,7 +7,7 @@ waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from the CI run of revision facfe09, at tt (3.3 V,
+Unless a line says otherwise, a result comes from the CI run of revision 379f35b, at tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
 that order. In that run every whole-circuit bench simulates the comparator ``narsen_cmp`` and
 the trim DAC ``narsen_trim`` from the extraction of their drawn layouts (transistors and wiring
@@ -16,8 +16,8 @@ capacitance), and the other four leaves (``narsen_iref``, ``narsen_ea``, ``narse
 figure "on the schematic", because four of the six leaves are not drawn. A figure marked
 "schematic" comes from a run in which all six leaves are schematics: the CI run of revision
 070e532, or a single ``signoff sim --schematic`` run where the line says so. The block benches
-under ``benches/blocks/`` (``cmp_static`` and the crossings) simulate schematics. No result here
-comes from the model, which is not built yet.
+under ``benches/blocks/`` (``cmp_static`` and the crossings) simulate schematics. A figure of
+the Python model says so; its parameters come from block runs of the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -72,19 +72,25 @@ comes from the model, which is not built yet.
      - The dynamic trip shift uses up the downward trim range.
      - serious
      - DAC law IREF (24 + code)/40, range -48 to +45 mV.
-     - ``trim``: midscale trip 136.1 / 135.9 / 136.6 mV, code 11 at the three corners (9 to 12
-       across the samples), trip after trim 120.6 / 120.1 / 120.6 mV. Schematic (070e532):
-       midscale 134.9 mV at tt, code 12, trip after trim 122.4 / 121.9 / 122.4 mV. The model at
-       codes 0, 16 and 31 is not built yet.
+     - ``trim``: midscale trip 136.1 / 135.9 / 136.6 mV, code 11 from the model at the three
+       corners (8 to 12 across the samples), trip after trim 120.6 / 120.1 / 120.6 mV.
+       Schematic (070e532): midscale 134.9 mV at tt, code 12, trip after trim 122.4 / 121.9 /
+       122.4 mV. ``model``: the model's step trip at codes 0 / 16 / 31 is 85.8 / 136.2 /
+       182.9 mV at tt against 85.2 / 136.3 / 183.3 mV on the transistors, and
+       ``trip_error_mv`` is 0.625 / 0.375 / 0.625 mV (row ``model_trip``, at most 3 mV). The
+       range reaches 85 to 183 mV, so 120 mV lies near code 11 at every corner.
    * - B5
      - A linear trim search of 38 transients breaks CI's time budget.
      - serious
      - Each step is its own transient; a search brackets ±4 mV and halves to 0.25 mV.
      - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. On the
-       extracted comparator and DAC a trim run takes 19 or 20 transients: 244 s at tt, 237 s at
-       ss_cold and 193 s at ff_hot on one core, and 191 to 259 s across the mismatch samples,
-       while the other benches of the run share the machine's 8 cores. Schematic (070e532): 19
-       to 21 transients, 179 s at tt and 228 s at ss_cold.
+       extracted comparator and DAC a trim run takes 19 or 20 transients: 395 s at tt, 391 s at
+       ss_cold and 323 s at ff_hot on one core, and 268 to 397 s across the mismatch samples,
+       while the other benches of the run (the ``model`` bench among them) share the machine's
+       8 cores. The model's block runs take 36 to 58 s of it. That is over the plan's 4 minutes
+       and stands in ``signoff/pending``. In the CI run of facfe09, before the model, the same
+       run took 244 s at tt and 237 s at ss_cold. Schematic (070e532): 19 to 21 transients,
+       179 s at tt and 228 s at ss_cold.
    * - O1
      - A simple OTA cannot reach the string pMOS gate, and IREF settles near 10 uA.
      - serious
@@ -267,3 +273,29 @@ comes from the model, which is not built yet.
      - minor
      - As R3-4: the kick needs VREF on its gate.
      - As R3-4.
+
+Planted faults
+--------------
+
+Each planted fault is a slip that a designer could make, applied by signoff to a copy of the
+project, and the CI run of 379f35b reported each caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Fault
+     - Slip, and the figure it moves
+     - Caught by
+   * - ``i2_switch_parity``
+     - The I2 switch takes the inverted flag (schematic and layout script). The trip falls
+       to I1 alone.
+     - ``function_tt`` (0 against at least 1).
+   * - ``trim_bits_swapped``
+     - The steering switches of bits 3 and 4 swap trim lines (schematic and layout script).
+       It moves the model's DAC factor at code 16, ``dac_factor_code16``, from 1.020 to 0.817
+       (DAC block run at tt on the schematic, outside CI), and the trim range with it.
+     - ``trim_law`` of ``narsen_trim`` (13.58 to 13.64 LSB against at most 0.5).
+   * - ``cmp_dummy_drain``
+     - A dummy's drain in the comparator's pMOS row is wired to MID (layout only).
+     - LVS of ``narsen_cmp``.

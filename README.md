@@ -33,7 +33,7 @@ Narsen has no logic block: the trim code is held at the five TRIM pins by the ch
 
 ## Results
 
-The figures below come from the CI run of revision facfe09 (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). No figure comes from the model yet. That run ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn block, and what it missed stands in `signoff/pending`.
+The figures below come from the CI run of revision 379f35b (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF PASS for the whole circuit and for each drawn block. `signoff/pending` holds the analyses that no row covers yet. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from the CI run of revision facfe09 (`.ci/run` in a fresh
 | FB held within 3 mV after a 200 mV step | at least 2 us | 3.45 us | 5.0 us | 2.90 us |
 | Reference current settled after the ramp | at most 50 us | 1.07 us | 1.07 us | 1.15 us |
 | Trip at midscale before trim (reported) | none | 136.1 mV | 135.9 mV | 136.6 mV |
-| Model trip against the transistors | within 3 mV | not built | not built | not built |
+| Model trip against the transistors | within 3 mV | 0.625 mV | 0.375 mV | 0.625 mV |
 
 The project's own rows, from the same run:
 
@@ -78,13 +78,13 @@ Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted
 
 | Row | Limit | Eight samples |
 |---|---|---|
-| Rising trip after trim | 108 to 132 mV | 119.4 to 122.9 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.226 to 0.281 |
-| Delay from a 200 mV step | at most 500 ns | 126.1 to 128.8 ns |
+| Rising trip after trim | 108 to 132 mV | 117.9 to 120.6 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.226 to 0.282 |
+| Delay from a 200 mV step | at most 500 ns | 124.0 to 126.7 ns |
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
 | Trip at midscale before trim (reported) | none | 131.9 to 143.6 mV |
 
-The trim code after the search is 11 at the three corners and 9 to 12 across the samples. A trim run took 19 or 20 transients and 191 to 259 s on one core (244 s at tt and 237 s at ss_cold). The time depends on the load of the machine, because the runs share its 8 cores. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
+The production trim takes its code from the model: 11 at the three corners and 8 to 12 across the samples. The model's trip at codes 0, 16 and 31 is 85.8 / 136.2 / 182.9 mV at tt against 85.2 / 136.3 / 183.3 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.34 / 0.28 mV rms at the rail. A trim run took 19 or 20 transients and 268 to 397 s on one core (395 s at tt and 391 s at ss_cold), of which the model's block runs took 36 to 58 s, while the other benches of the run shared the machine's 8 cores; the plan's budget is 4 minutes. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
 
 ## Use
 
@@ -98,7 +98,7 @@ Run the tests (the two layouts, the unit tests, the rule script, then `signoff r
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 16.0 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 24.2 minutes on 8 cores.
 
 ## Layout
 
