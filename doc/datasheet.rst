@@ -214,7 +214,8 @@ inside the window), the DC operating point at the crossings and at
 -20 C and 3.3 V on the slow process, the block benches at the crossings, the rail's offset in
 the mismatch samples and the clamp's current in one mismatch sample at ff_hot. A trim run took
 268 to 397 s in that run with the other benches sharing the machine, over the plan's budget of
-4 minutes. The model's block runs take 36 to 58 s of it.
+4 minutes. The model's block runs take 36 to 58 s of it. Alone on the machine, a trim run
+at ss_cold with seed 3 took 325 s, 122 s of it in the release triangle.
 
 Making the figures
 ------------------

@@ -87,8 +87,10 @@ the Python model says so; its parameters come from block runs of the same netlis
        extracted comparator and DAC a trim run takes 19 or 20 transients: 395 s at tt, 391 s at
        ss_cold and 323 s at ff_hot on one core, and 268 to 397 s across the mismatch samples,
        while the other benches of the run (the ``model`` bench among them) share the machine's
-       8 cores. The model's block runs take 36 to 58 s of it. That is over the plan's 4 minutes
-       and stands in ``signoff/pending``. In the CI run of facfe09, before the model, the same
+       8 cores. The model's block runs take 36 to 58 s of it. Alone on the machine, ``python3 -m
+       narsen.trim --corner ss_cold --seed 3`` took 325 s (166 s for 17 step transients, 33 s
+       for the model's block runs, 122 s for the release triangle in two attempts). That is
+       over the plan's 4 minutes and stands in ``signoff/pending``. In the CI run of facfe09, before the model, the same
        run took 244 s at tt and 237 s at ss_cold. Schematic (070e532): 19 to 21 transients,
        179 s at tt and 228 s at ss_cold.
    * - O1
