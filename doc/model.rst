@@ -25,8 +25,8 @@ A step is judged earlier than a slow overshoot, because the loop pulls the rail 
 comparator decides. After a step ΔV the follower's current drops by ΔV · h(t), where h is the
 sensed current per volt of step. Its final value would be 1/R1, but it rises within a few tens
 of nanoseconds, overshoots 1/R1 by one to three percent, holds for about 200 ns and then decays
-as the rail comes down (the decay time from half to a quarter of the peak is about 1.6 us at
-tt). The comparator's node integrates the excess of the sensed current over I_T and trips once
+as the rail comes down (the decay time from half to a quarter of the peak is 1.25 / 1.62 /
+1.02 us at tt / ss_cold / ff_hot in the ``model`` bench of the CI run of 379f35b). The comparator's node integrates the excess of the sensed current over I_T and trips once
 that charge reaches the node charge Q, so the step trip is the lowest ΔV for which
 
     max over t of  ∫ (ΔV · h(t) − I_T)⁺ dt  ≥  Q
@@ -36,9 +36,10 @@ current that decays as exp(−t/τ) from ΔV/R1, this gives the closed form
 
     ΔV = V_T + √(2 Q R1 V_T / τ),   V_T = R1 · I_T
 
-which ``model.exponential_shift`` keeps for reference. The measured h is not an exponential,
-and the closed form reads 5 to 10 mV high for it, so the model integrates the measured
-response. The bench prints the trip in three terms: the static trip, the follower's lag
+which ``model.exponential_shift`` keeps for reference. The measured h is not an exponential:
+with that decay time and the measured node charge, the closed form puts the step trip at code
+16 at 154.5 / 151.1 / 157.0 mV against the model's 136.2 / 135.6 / 136.2 mV and the
+transistors' 136.3 / 135.7 / 136.4 mV (same run), so the model integrates the measured response. The bench prints the trip in three terms: the static trip, the follower's lag
 (I_T over the peak of h, less the static trip, negative where h overshoots 1/R1) and the
 node-charge term (the rest).
 

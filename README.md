@@ -122,7 +122,7 @@ The production trim tool searches the trip at midscale at 27 C and 3.3 V, takes 
 
     python3 -m narsen.trim --corner ss_cold --seed 3
 
-`make static-trip` compares the slow-triangle (static) trip and the step trip with the model at codes 0, 16 and 31 at tt, from the files of a finished signoff run. It is not part of CI.
+`make datasheet` draws the datasheet's figures and table from a finished signoff run (`doc/datasheet.rst`). `make static-trip` compares the slow-triangle (static) trip and the step trip with the model at codes 0, 16 and 31 at tt, from the files of a finished signoff run. It is not part of CI.
 
 `make crossings` runs each block bench under `benches/blocks/` at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, slow and hot, fast and cold, and the passives against typical transistors). It is not part of CI.
 
