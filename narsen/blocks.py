@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from .model import excess_charge
-from .spice import (MIDSCALE, STEP_AT, Bench, SimulationError, code_params, nominal_header,
-                    run_deck, step_sources)
+from .spice import (MIDSCALE, STEP_AT, Bench, SimulationError, check_regulation, code_params,
+                    nominal_header, run_deck, step_sources)
 
 R_STRING_UNITS = 5
-VREF = 0.6
 HOLD_ABOVE = 0.2
 RESPONSE_SPAN = 4e-6
 RESPONSE_POINTS = 2001
@@ -45,13 +44,15 @@ def deck(title, header, netlist, body, control):
                       ".control", control, ".endc", ".end", ""])
 
 
+# Reference converter from VREF through 1 kOhm, the blocks' own bias
+REFERENCE = ["Vsup vdd 0 {vdd}", "Vref vref_source 0 0.6", "Rref vref_source vref 1k",
+             "Xiref vdd 0 vref pbias rstr rstr su narsen_iref"]
+
+
 def bias_and_dac(code):
-    """Reference converter from VREF through 1 kOhm, and the DAC at a code."""
+    """Reference converter and the DAC at a code."""
     return "\n".join([
-        "Vsup vdd 0 {vdd}",
-        "Vref vref_source 0 0.6",
-        "Rref vref_source vref 1k",
-        "Xiref vdd 0 vref pbias rstr rstr su narsen_iref",
+        *REFERENCE,
         code_params(code).strip(),
         *(f"Etrim{k} trim{k} 0 vdd 0 {{bit{k}}}" for k in range(5)),
         "Xtrim vdd 0 pbias trim4 trim3 trim2 trim1 trim0 i1 i2 narsen_trim",
@@ -100,34 +101,56 @@ def divider(folder, header, netlist):
     return scalar(vectors, "r1")
 
 
-def threshold(folder, header, netlist, code, vctrl):
-    """Rising threshold current of the comparator, with TRIP held just above the inverter's."""
-    body = comparator_body(code, vctrl, "2u")
-    body += "\nVtrip xdut.trip 0 1.5"
-    control = "\n".join([
+def held_deck(title, header, netlist, code, vctrl, control, extra=()):
+    """Comparator with TRIP held by a source and Iov, with an AC unit, at the threshold."""
+    body = "\n".join([comparator_body(code, vctrl, "dc 2u ac 1"), "Vtrip xdut.trip 0 1.5",
+                      *extra])
+    return deck(title, header, netlist, body, control)
+
+
+def hold_control(saves="", above=HOLD_ABOVE):
+    """Find the inverter threshold, hold TRIP above it and move Iov onto the threshold."""
+    return "\n".join([
         "dc vtrip 0.5 2.5 0.005",
         "let half = v(vdd)/2",
         "meas dc vm when v(xdut.flag)=half",
-        f"let held = vm + {HOLD_ABOVE}",
+        f"let held = vm + {above}",
         "set held_v = $&held",
         "alter vtrip dc=$held_v",
         "set threshold_v = 2e-6",
-        # Move Iov onto the threshold, so the held node carries almost nothing
+        # Refine until the held node carries almost nothing
         *3 * ["op", "let threshold = $threshold_v + i(vtrip)", "set threshold_v = $&threshold",
               "alter iov dc=$threshold_v"],
         "op",
         "let it = $threshold_v",
         "let residual = i(vtrip)",
-        "let flag = v(xdut.flag)",
+        "let trip_v = v(xdut.trip)",
+        "let flag_v = v(xdut.flag)",
+        "let supply = v(vdd)",
         "let sns_v = v(sns)",
         "let rstr_v = v(rstr)",
-        "write out.raw it residual flag sns_v rstr_v",
+        f"write out.raw it residual trip_v flag_v supply sns_v rstr_v {saves}".rstrip(),
     ])
-    vectors = run_deck(folder, deck("narsen model threshold", header, netlist, body, control))
-    it = scalar(vectors, "it")
-    if not 0.3e-6 < it < 5e-6 or abs(scalar(vectors, "residual")) > 1e-3 * it:
+
+
+def held_point(folder, vectors, above=HOLD_ABOVE):
+    """Threshold current and levels of a held run, after checking that the hold took."""
+    point = {name: scalar(vectors, name) for name in
+             ("it", "residual", "trip_v", "flag_v", "supply", "sns_v", "rstr_v")}
+    it = point["it"]
+    if not 0.3e-6 < it < 5e-6 or abs(point["residual"]) > 1e-3 * it:
         raise SimulationError(f"{folder}: threshold {it:.4g} A did not settle")
-    return {"threshold": it, "sns": scalar(vectors, "sns_v"), "rstr": scalar(vectors, "rstr_v")}
+    # The I2 switch is on only with FLAG low, which the rising threshold needs.
+    if above > 0 and point["flag_v"] > point["supply"] / 4:
+        raise SimulationError(f"{folder}: FLAG at {point['flag_v']:.2f} V, I2 is not on")
+    return {"threshold": it, "trip": point["trip_v"], "sns": point["sns_v"],
+            "rstr": point["rstr_v"]}
+
+
+def threshold(folder, header, netlist, code, vctrl):
+    """Rising threshold current of the comparator, with TRIP held just above the inverter's."""
+    text = held_deck("narsen model threshold", header, netlist, code, vctrl, hold_control())
+    return held_point(folder, run_deck(folder, text))
 
 
 def dac(folder, header, netlist, vsns):
@@ -136,10 +159,7 @@ def dac(folder, header, netlist, vsns):
     bits = [f"Btrim{k} trim{k} 0 V = {{vdd}} * (floor((v(code) + 0.5)/{2 ** k}) "
             f"- 2*floor((v(code) + 0.5)/{2 ** (k + 1)}))" for k in range(5)]
     body = "\n".join([
-        "Vsup vdd 0 {vdd}",
-        "Vref vref_source 0 0.6",
-        "Rref vref_source vref 1k",
-        "Xiref vdd 0 vref pbias rstr rstr su narsen_iref",
+        *REFERENCE,
         "Vcode code 0 0",
         *bits,
         "Xtrim vdd 0 pbias trim4 trim3 trim2 trim1 trim0 o1 o2 narsen_trim",
@@ -189,38 +209,31 @@ def charge(folder, header, netlist, code, vctrl, vdd, it, response):
     return excess_charge(time, peak * shape, it)
 
 
-def response_deck(bench, code, step_v, vdd):
-    """Whole circuit, one step of the rail under the trip, the follower's current saved."""
+def response(bench, code, step_v, vdd):
+    """Sensed current per volt of step against time from the step, and CTRL before it."""
     saves = f"v(ovp) v(rail) v(ctrl) {FOLLOWER}"
     # Guide the operating point to regulation, because at -20 C and 3.3 V on the slow
     # process it otherwise settles with the start-up hold on and the rail at 0 V.
     sources = step_sources(step_v * 1e3, vdd) + ".nodeset v(rail)=1.2 v(sense)=1.2\n"
     text = bench.deck(f"narsen loop response {step_v * 1e3:.1f} mV", code, sources,
                       f"save {saves}\ntran 1n {STEP_AT + RESPONSE_SPAN}", saves)
-    return text, STEP_AT
-
-
-def response(bench, code, step_v, vdd):
-    """Sensed current per volt of step against time from the step, and CTRL before it."""
-    text, start = response_deck(bench, code, step_v, vdd)
     vectors = bench.run(f"response_{step_v * 1e3:.1f}mV", text)
-    return shape_from(vectors, start, step_v)
+    check_regulation(vectors, vdd)
+    return shape_from(vectors, step_v)
 
 
-def shape_from(vectors, start, step_v):
+def shape_from(vectors, step_v):
+    """Sensed current per volt of a step run that starts in regulation."""
     time = vectors["time"]
-    rail = vector(vectors, "rail")
-    if abs(rail[0] - 1.2) > 0.05:
-        raise SimulationError(f"the rail starts at {rail[0]:.3f} V, out of regulation")
     current = vector(vectors, FOLLOWER)
-    before = float(np.interp(start - 1e-9, time, current))
+    before = float(np.interp(STEP_AT - 1e-9, time, current))
     # Keep within the run, which is shorter in the trim's step runs
-    span = min(RESPONSE_SPAN, time[-1] - start)
+    span = min(RESPONSE_SPAN, time[-1] - STEP_AT)
     grid = np.linspace(0.0, span, int(round((RESPONSE_POINTS - 1) * span / RESPONSE_SPAN)) + 1)
-    h = (before - np.interp(start + grid, time, current)) / step_v
+    h = (before - np.interp(STEP_AT + grid, time, current)) / step_v
     if np.max(h) <= 0:
         raise SimulationError("the follower's current did not fall after the step")
-    ctrl = float(np.interp(start - 1e-9, time, vector(vectors, "ctrl")))
+    ctrl = float(np.interp(STEP_AT - 1e-9, time, vector(vectors, "ctrl")))
     return {"step": step_v, "time": grid, "h": h, "ctrl": ctrl}
 
 

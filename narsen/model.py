@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import MIDSCALE
+
 TARGET = 0.120
 STEP_LIMIT = 0.012
 STRETCH_LIMIT = 0.006
 CODES = range(32)
-MIDSCALE = 16
 SEARCH_RESOLUTION = 0.25e-3
 TEMPERATURES = (-20.0, 27.0, 105.0)
 SUPPLIES = (3.0, 3.3, 3.6)

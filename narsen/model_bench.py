@@ -34,16 +34,16 @@ def conditions(temp, vdd):
     return unique
 
 
-def response_steps(count):
-    """Steps just above the nominal static trips of the checked codes, or of code 16 alone."""
-    codes = CHECK_CODES if count == 3 else (model.MIDSCALE,)
+def response_steps(codes):
+    """Steps just above the nominal static trips of some codes."""
     return [RESPONSE_MARGIN * model.TARGET * model.nominal_factor(code) for code in codes]
 
 
 def parameters(folder, header, netlist, temp, vdd):
     sets = {}
     for k, (set_temp, set_vdd) in enumerate(conditions(temp, vdd)):
-        steps = response_steps(3 if k == 0 else 1)
+        # Measure the response at every checked code only at the corner's own condition
+        steps = response_steps(CHECK_CODES if k == 0 else (model.MIDSCALE,))
         name = blocks.set_name(set_temp, set_vdd)
         sets[name] = blocks.characterise(folder / name, header, netlist, set_temp, set_vdd, steps)
 

@@ -9,13 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import (MIDSCALE, ROOT, SimulationError, code_params, instance_names, run_deck,
-                    subckt_devices)
+from . import blocks
+from .spice import MIDSCALE, instance_names, run_deck, subckt_devices
 
 BAND = (10.0, 1e9)
 POINTS_PER_DECADE = 20
-HOLD_ABOVE = 0.2
-REFINE_STEPS = 2
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
 # Pairs whose mismatch sets the offset
@@ -217,84 +215,8 @@ def offset_table(devices, figures):
 
 # Decks
 
-def block_deck(title, header, netlist, vctrl, code, control):
-    """Comparator and DAC with CTRL held, the follower and bias line stand-ins, TRIP held."""
-    return "\n".join([
-        title,
-        header,
-        f".include {Path(netlist).resolve()}",
-        # Keep the Sparse solver, because KLU breaks .noise.
-        ".option sparse",
-        f".param vctrl={vctrl} iov=2u",
-        code_params(code),
-        "Vsup vdd 0 {vdd}",
-        f".include {ROOT / 'benches/cells/pbias_line.spice'}",
-        *(f"Etrim{k} trim{k} 0 vdd 0 {{bit{k}}}" for k in range(5)),
-        "Xtrim vdd 0 pbias trim4 trim3 trim2 trim1 trim0 i1 i2 narsen_trim",
-        "Vctrl ctrlx 0 {vctrl}",
-        "Vsink ctrlx ctrl 0",
-        "Ffollow sns ctrlx Vsink 1",
-        "Iov ctrlx sns dc {iov} ac 1",
-        "Vtrip xdut.trip 0 {vdd/2}",
-        "Hout nout 0 Vtrip 1",
-        "Xdut vdd 0 sns ctrl i1 i2 ovp pbias 0 narsen_cmp",
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def hold_control(above, saves):
-    """Find the inverter threshold, hold TRIP above it and Iov at the threshold."""
-    return "\n".join([
-        "dc vtrip 0.5 2.5 0.005",
-        "let half = v(vdd)/2",
-        "meas dc vm when v(xdut.flag)=half",
-        f"let held = vm + {above}",
-        "alter vtrip dc=$&held",
-        "set threshold_v = 2e-6",
-        *REFINE_STEPS * [
-            "op",
-            "let threshold = $threshold_v + i(vtrip)",
-            "set threshold_v = $&threshold",
-            "alter iov dc=$threshold_v",
-        ],
-        "op",
-        "let iov_held = $threshold_v",
-        "let trip_held = v(xdut.trip)",
-        "let flag_held = v(xdut.flag)",
-        "let supply = v(vdd)",
-        f"write out.raw iov_held trip_held flag_held supply i(vtrip) {saves}".rstrip(),
-    ])
-
-
-def scalar(vectors, name):
-    # ngspice names a saved voltage or device quantity v(name), so accept both.
-    name = name.lower()
-    vector = vectors.get(name, vectors.get(f"v({name})"))
-    if vector is None or len(vector) != 1:
-        raise SimulationError(f"no {name} in the operating point")
-    return float(vector[0])
-
-
-def held_point(vectors, above):
-    """Threshold current of the run, after checking that the hold took."""
-    value = {name: scalar(vectors, name) for name in
-             ("iov_held", "trip_held", "flag_held", "supply", "i(vtrip)")}
-    threshold = value["iov_held"]
-    if not 0.1e-6 < threshold < 10e-6:
-        raise SimulationError(f"threshold current {threshold:.3g} A out of range")
-    if abs(value["i(vtrip)"]) > 1e-3 * threshold:
-        raise SimulationError(f"held node carries {value['i(vtrip)']:.3g} A at the threshold")
-    # The I2 switch is on only with FLAG low, which the rising threshold needs.
-    if above > 0 and value["flag_held"] > value["supply"] / 4:
-        raise SimulationError(f"FLAG at {value['flag_held']:.2f} V, the I2 switch is not on")
-    return value
-
-
-def comparator_noise(folder, header, netlist, vctrl=1.1, code=MIDSCALE, above=HOLD_ABOVE):
+def comparator_noise(folder, header, netlist, vctrl=1.1, code=MIDSCALE,
+                     above=blocks.HOLD_ABOVE):
     """Input-referred current noise of the comparator at the rising threshold.
 
     TRIP is held by a source and the output is that source's short-circuit current. The
@@ -306,7 +228,7 @@ def comparator_noise(folder, header, netlist, vctrl=1.1, code=MIDSCALE, above=HO
     low, high = BAND
     sweep = f"dec {POINTS_PER_DECADE} {low:g} {high:g}"
     control = "\n".join([
-        hold_control(above, ""),
+        blocks.hold_control(above=above),
         "set wr_singlescale",
         f"ac {sweep}",
         "let gain = mag(i(vtrip))",
@@ -315,10 +237,11 @@ def comparator_noise(folder, header, netlist, vctrl=1.1, code=MIDSCALE, above=HO
         "setplot previous",
         "wrdata noise.txt inoise_spectrum onoise_spectrum",
     ])
-    text = block_deck("Narsen comparator noise at the rising threshold", header, netlist,
-                      vctrl, code, control)
+    # Keep the Sparse solver, because KLU breaks .noise.
+    text = blocks.held_deck("Narsen comparator noise at the rising threshold", header, netlist,
+                            code, vctrl, control, (".option sparse", "Hout nout 0 Vtrip 1"))
     folder = Path(folder)
-    point = held_point(run_deck(folder, text), above)
+    point = blocks.held_point(folder, run_deck(folder, text), above)
     ac = read_columns(folder / "ac.txt", 2)
     spectrum = read_columns(folder / "noise.txt", 3)
     figures = noise_figures(ac, spectrum[:, :2])
@@ -329,12 +252,12 @@ def comparator_noise(folder, header, netlist, vctrl=1.1, code=MIDSCALE, above=HO
     if not math.isclose(referred, figures["density_1k"], rel_tol=0.02):
         raise NoiseError(f"input density {figures['density_1k']:.3g} against {referred:.3g} "
                          "from the output and the AC gain at 1 kHz")
-    figures.update(threshold=point["iov_held"], trip=point["trip_held"])
+    figures.update(threshold=point["threshold"], trip=point["trip"])
     return figures
 
 
 def offset_sigma(folder, header, netlist, vctrl=1.1, code=MIDSCALE, mismatch_lib=None,
-                 above=HOLD_ABOVE):
+                 above=blocks.HOLD_ABOVE):
     """Sigma of the offset current at the rising threshold from the kit's mismatch figures."""
     if mismatch_lib is None:
         mismatch_lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MISMATCH_LIB
@@ -350,13 +273,13 @@ def offset_sigma(folder, header, netlist, vctrl=1.1, code=MIDSCALE, mismatch_lib
         return f"@n.xdut.{names[name]}.nsg13_hv_{kinds[name][0]}[{item}]"
 
     saves = " ".join(quantity(name, item) for name in kinds for item in ("gm", "ids", "gds"))
-    text = block_deck("Narsen comparator operating point at the rising threshold", header,
-                      netlist, vctrl, code, hold_control(above, saves))
+    text = blocks.held_deck("Narsen comparator operating point at the rising threshold", header,
+                            netlist, code, vctrl, blocks.hold_control(saves, above))
     vectors = run_deck(folder, text)
-    held_point(vectors, above)
+    blocks.held_point(folder, vectors, above)
 
     def read(name, item):
-        return abs(scalar(vectors, quantity(name, item)))
+        return abs(blocks.scalar(vectors, quantity(name, item)))
 
     devices = {}
     for name, (kind, role) in kinds.items():

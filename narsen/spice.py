@@ -38,6 +38,14 @@ def design_header(header):
     return re.sub(r"^(\s*\.lib\s+\S+\s+\S+?)_mismatch\b", r"\1", header, flags=re.M | re.I)
 
 
+def check_regulation(vectors, vdd):
+    """Refuse a whole-circuit run that does not start in regulation with OVP low."""
+    rail, ovp = vectors["v(rail)"], vectors["v(ovp)"]
+    if abs(rail[0] - 1.2) > 0.05 or ovp[0] > vdd / 2:
+        raise SimulationError(f"operating point out of regulation: rail {rail[0]:.3f} V, "
+                              f"OVP {ovp[0]:.2f} V")
+
+
 def code_params(code):
     if not 0 <= code <= 31:
         raise ValueError(f"code {code} out of range")
@@ -59,13 +67,16 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def _value(text):
-    """A SPICE number such as 10.4u as a float."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number such as 10.4u or 2meg as a float; trailing unit letters are ignored."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def _netlist_lines(path, seen=None):
@@ -105,7 +116,7 @@ def subckt_devices(netlist, cell):
                 continue
             nets = [net.lower() for net in words[1:5]]
             devices[words[0].lower()] = (words[5].lower(), *nets,
-                                         _value(params["w"]), _value(params["l"]))
+                                         spice_number(params["w"]), spice_number(params["l"]))
     if not devices:
         raise SimulationError(f"{netlist}: no devices of {cell}")
     return devices

@@ -10,7 +10,8 @@ import numpy as np
 from . import blocks, corners, measure, model
 from .search import find_trip
 from .spice import (EDGE, MIDSCALE, ROOT, STEP_AT, Bench, SimulationError, TimestepError,
-                    design_header, instance_names, nominal_header, step_sources)
+                    check_regulation, design_header, instance_names, nominal_header,
+                    step_sources)
 
 TARGET_MV = 120.0
 LSB_MV = TARGET_MV / 40
@@ -25,13 +26,6 @@ ISUM_NOMINAL = 2.0e-6
 
 def log(text):
     print(f"trim: {text}", flush=True)
-
-
-def check_regulation(vectors, vdd):
-    rail, ovp = vectors["v(rail)"], vectors["v(ovp)"]
-    if abs(rail[0] - 1.2) > 0.05 or ovp[0] > vdd / 2:
-        raise SimulationError(f"operating point out of regulation: rail {rail[0]:.3f} V, "
-                              f"OVP {ovp[0]:.2f} V")
 
 
 def step_run(bench, code, step_mv, vdd, power=""):
@@ -201,7 +195,7 @@ def midscale_code(nominal):
                              TARGET_MV + EXPECTED_SHIFT_MV)
     if "vectors" not in quiet:
         raise SimulationError("no midscale step below the trip to take the loop's response from")
-    response = blocks.shape_from(quiet["vectors"], STEP_AT, quiet["step_mv"] / 1e3)
+    response = blocks.shape_from(quiet["vectors"], quiet["step_mv"] / 1e3)
     block = blocks.characterise(nominal.folder.parent / "model", design_header(nominal.header),
                                 nominal.netlist, 27.0, 3.3, responses=[response])
     code, curve = model.trim_code(model.Curve(block), untrimmed / 1e3)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from narsen import noise
+from narsen import blocks, noise
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -146,7 +146,7 @@ def test_bad_mismatch_file_fails(name):
 
 def test_deck_takes_the_header_and_includes_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    text = noise.block_deck("title", "* corner header\n.temp 27", netlist, 1.1, 16, "op")
+    text = blocks.held_deck("title", "* corner header\n.temp 27", netlist, 16, 1.1, "op")
     assert text.startswith("title\n* corner header\n.temp 27\n")
     assert f".include {netlist.resolve()}" in text
     assert ".lib" not in text and ".subckt" not in text

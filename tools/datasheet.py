@@ -16,15 +16,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from narsen import measure, rawfile  # noqa: E402
+from narsen import measure, rawfile, spice  # noqa: E402
 
 CONFIG = ROOT / "signoff/narsen.toml"
 SIZE_IN = (6, 3.5)
 DPI = 100
 MAX_PNG_BYTES = 150_000
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ff_hot": "tab:red"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-         "g": 1e9}
 AT_UNITS = {"temp": " C", "vdd": " V"}
 NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
@@ -59,10 +57,10 @@ def need(path):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not match:
-        raise DatasheetError(f"cannot read {text!r} as a SPICE number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return spice.spice_number(text)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def pwl_table(deck, source):
