@@ -52,7 +52,7 @@ Characteristics
 ---------------
 
 The table below holds every row of the specification and of the project, with its minimum,
-typical and maximum over the corners and samples of the CI run of 379f35b. In that run every
+typical and maximum over the corners and samples of the CI run of f732abb. In that run every
 whole-circuit bench simulates the comparator ``narsen_cmp`` and the DAC ``narsen_trim`` from the
 extraction of their layouts (transistors and wiring capacitance) and the other four leaves from
 their schematics with estimated wire loads. Signoff's own table calls these figures "on the
@@ -64,7 +64,7 @@ Python model with those transistors.
 Curves
 ------
 
-Each figure is drawn by ``make datasheet`` from the files of the CI run of 379f35b, and its caption
+Each figure is drawn by ``make datasheet`` from the files of the CI run of f732abb, and its caption
 names the run and the source of its figures.
 
 .. figure:: datasheet/trip_codes.png
@@ -124,7 +124,7 @@ The Python model (``narsen/model.py``, described in ``doc/model.rst``) gives the
 every code, temperature and supply from block runs at the same corner: R1, IREF, the DAC's
 output at every code, the comparator's offset and node charge, and the loop's sensed-current
 response after a step. It adds to the static trip R1 · I_T the follower's lag and the node
-charge integrated against the decaying overshoot. The ``model`` bench of the CI run of 379f35b
+charge integrated against the decaying overshoot. The ``model`` bench of the CI run of f732abb
 gave the figures below (comparator and DAC extracted, the other leaves schematic).
 
 ==============================================  ==========  ==========  ==========
@@ -143,9 +143,9 @@ DAC factor at codes 0 / 16 / 31                 0.614 /     0.611 /     0.615 /
                                                 1.020 /     1.017 /     1.023 /
                                                 1.401       1.398       1.405
 Node charge (fC)                                82.1        78.6        84.0
-Offset sigma from the kit's figures (nA, and    27.9, 1.67  29.6, 1.94  24.6, 1.35
+Offset sigma from the kit's figures (nA, and    27.8, 1.67  28.0, 1.84  25.9, 1.42
 mV at the rail)
-Comparator noise, ``.noise`` estimate (mV rms   0.316       0.342       0.284
+Comparator noise, ``.noise`` estimate (mV rms   0.319       0.329       0.301
 at the rail)
 Yield within ±12 mV after trim                  100.00%     100.00%     100.00%
 Yield within ±6 mV after trim                   100.00%     100.00%     100.00%
@@ -161,9 +161,9 @@ tt moves from 121.2 mV at -20 C to 119.6 mV at 105 C, and the transistors read 1
 
 The noise is an estimate from ``.noise``, because ngspice's devices make no noise in a
 transient. It is the comparator's input-referred current noise at its rising threshold
-(5.27 / 5.22 / 5.17 nA rms from 10 Hz to a noise bandwidth of 8.8 / 9.8 / 7.5 MHz) times R1.
+(5.31 / 5.02 / 5.49 nA rms from 10 Hz to a noise bandwidth of 8.8 / 9.3 / 7.9 MHz) times R1.
 
-Set beside the eight mismatch samples of the same run, the offset sigma of 27.9 nA at tt
+Set beside the eight mismatch samples of the same run, the offset sigma of 27.8 nA at tt
 compares with the release ratio's spread, which the mirror offset sets: 0.226 to 0.282, a
 sample sigma of 0.0163, or 43 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
 about a factor of 1.5 either way, and 30 seeds of the comparator's block bench gave about 30 nA
@@ -201,20 +201,20 @@ say that it is a deliberate test bug.
      - LVS in ``signoff/narsen_cmp.toml``, which finds 14 pMOS in the layout against 13 in
        the schematic.
 
-The CI run of 379f35b applied all three and reported each caught. Narsen has no logic block,
+The CI run of f732abb applied all three and reported each caught. Narsen has no logic block,
 so it has no logic fault.
 
 Open items
 ----------
 
-Every row of the specification is met in the CI run of 379f35b, and the three configurations
+Every row of the specification is met in the CI run of f732abb, and the three configurations
 end SIGNOFF PASS. The project's list ``signoff/pending`` still holds analyses that no row
 covers: the bench loop's ringing at light load, the step trip at 60 Ohm at ss_cold (130.6 mV, 1.4 mV
 inside the window), the DC operating point at the crossings and at
 -20 C and 3.3 V on the slow process, the block benches at the crossings, the rail's offset in
 the mismatch samples and the clamp's current in one mismatch sample at ff_hot. A trim run took
-268 to 397 s in that run with the other benches sharing the machine, over the plan's budget of
-4 minutes. The model's block runs take 36 to 58 s of it. Alone on the machine, a trim run
+265 to 408 s in that run with the other benches sharing the machine, over the plan's budget of
+4 minutes. The model's block runs take 33 to 61 s of it. Alone on the machine, a trim run
 at ss_cold with seed 3 took 325 s, 122 s of it in the release triangle.
 
 Making the figures
@@ -223,7 +223,7 @@ Making the figures
 The figures and the table of results are generated from a finished sign-off run. Run
 ``signoff run signoff/narsen.toml`` first (``.ci/run`` does), then::
 
-    make datasheet RUN="CI run of 379f35b"
+    make datasheet RUN="CI run of f732abb"
 
 This builds the layouts, reads ``build/signoff/narsen`` (set ``SIGNOFF_BUILD`` to read another
 folder) and writes the figures to ``doc/datasheet/`` and the table to

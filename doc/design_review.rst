@@ -7,7 +7,7 @@ waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from the CI run of revision 379f35b, at tt (3.3 V,
+Unless a line says otherwise, a result comes from the CI run of revision f732abb, at tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
 that order. In that run every whole-circuit bench simulates the comparator ``narsen_cmp`` and
 the trim DAC ``narsen_trim`` from the extraction of their drawn layouts (transistors and wiring
@@ -84,10 +84,10 @@ the Python model says so; its parameters come from block runs of the same netlis
      - serious
      - Each step is its own transient; a search brackets ±4 mV and halves to 0.25 mV.
      - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. On the
-       extracted comparator and DAC a trim run takes 19 or 20 transients: 395 s at tt, 391 s at
-       ss_cold and 323 s at ff_hot on one core, and 268 to 397 s across the mismatch samples,
+       extracted comparator and DAC a trim run takes 19 or 20 transients: 408 s at tt, 393 s at
+       ss_cold and 337 s at ff_hot on one core, and 265 to 407 s across the mismatch samples,
        while the other benches of the run (the ``model`` bench among them) share the machine's
-       8 cores. The model's block runs take 36 to 58 s of it. Alone on the machine, ``python3 -m
+       8 cores. The model's block runs take 33 to 61 s of it. Alone on the machine, ``python3 -m
        narsen.trim --corner ss_cold --seed 3`` took 325 s (166 s for 17 step transients, 33 s
        for the model's block runs, 122 s for the release triangle in two attempts). That is
        over the plan's 4 minutes and stands in ``signoff/pending``. In the CI run of facfe09, before the model, the same
@@ -280,7 +280,7 @@ Planted faults
 --------------
 
 Each planted fault is a slip that a designer could make, applied by signoff to a copy of the
-project, and the CI run of 379f35b reported each caught.
+project, and the CI run of f732abb reported each caught.
 
 .. list-table::
    :header-rows: 1

@@ -26,8 +26,9 @@ comparator decides. After a step ΔV the follower's current drops by ΔV · h(t)
 sensed current per volt of step. Its final value would be 1/R1, but it rises within a few tens
 of nanoseconds, overshoots 1/R1 by one to three percent, holds for about 200 ns and then decays
 as the rail comes down (the decay time from half to a quarter of the peak is 1.25 / 1.62 /
-1.02 us at tt / ss_cold / ff_hot in the ``model`` bench of the CI run of 379f35b). The comparator's node integrates the excess of the sensed current over I_T and trips once
-that charge reaches the node charge Q, so the step trip is the lowest ΔV for which
+1.02 us at tt / ss_cold / ff_hot in the ``model`` bench of the CI run of f732abb). The
+comparator's node integrates the excess of the sensed current over I_T and trips once that
+charge reaches the node charge Q, so the step trip is the lowest ΔV for which
 
     max over t of  ∫ (ΔV · h(t) − I_T)⁺ dt  ≥  Q
 

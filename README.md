@@ -33,7 +33,7 @@ Narsen has no logic block: the trim code is held at the five TRIM pins by the ch
 
 ## Results
 
-The figures below come from the CI run of revision 379f35b (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF PASS for the whole circuit and for each drawn block. `signoff/pending` holds the analyses that no row covers yet. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
+The figures below come from the CI run of revision f732abb (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF PASS for the whole circuit and for each drawn block. `signoff/pending` holds the analyses that no row covers yet. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
 | Trip at midscale before trim (reported) | none | 131.9 to 143.6 mV |
 
-The production trim takes its code from the model: 11 at the three corners and 8 to 12 across the samples. The model's trip at codes 0, 16 and 31 is 85.8 / 136.2 / 182.9 mV at tt against 85.2 / 136.3 / 183.3 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.34 / 0.28 mV rms at the rail. A trim run took 19 or 20 transients and 268 to 397 s on one core (395 s at tt and 391 s at ss_cold), of which the model's block runs took 36 to 58 s, while the other benches of the run shared the machine's 8 cores. Alone on the machine, `python3 -m narsen.trim --corner ss_cold --seed 3` on the extracted cells took 325 s (code 12, trip after trim 121.4 mV). Both are over the plan's budget of 4 minutes, which stands in `signoff/pending`. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
+The production trim takes its code from the model: 11 at the three corners and 8 to 12 across the samples. The model's trip at codes 0, 16 and 31 is 85.8 / 136.2 / 182.9 mV at tt against 85.2 / 136.3 / 183.3 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.33 / 0.30 mV rms at the rail. A trim run took 19 or 20 transients and 265 to 408 s on one core (408 s at tt and 393 s at ss_cold), of which the model's block runs took 33 to 61 s, while the other benches of the run shared the machine's 8 cores. Alone on the machine, `python3 -m narsen.trim --corner ss_cold --seed 3` on the extracted cells took 325 s (code 12, trip after trim 121.4 mV). Both are over the plan's budget of 4 minutes, which stands in `signoff/pending`. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
 
 ## Use
 
@@ -98,7 +98,7 @@ Run the tests (the two layouts, the unit tests, the rule script, then `signoff r
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 24.2 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 24.8 minutes on 8 cores.
 
 ## Layout
 
