@@ -7,18 +7,27 @@ XR1 SENSE FB VSS rppd w=1u l=233.3u  $ 60 kOhm unit, sets the trip scale
 XR2 FB VSS VSS rppd w=1u l=233.3u  $ 60 kOhm unit, FB at half of SENSE
 
 * Integrating capacitor
-* Put the bottom plates on CTRL, which the follower drives, to keep their substrate load off FB.
-XC1 FB CTRL cap_cmim w=70u l=70u  $ 7.35 pF each, eleven make CINT
-XC2 FB CTRL cap_cmim w=70u l=70u
-XC3 FB CTRL cap_cmim w=70u l=70u
-XC4 FB CTRL cap_cmim w=70u l=70u
-XC5 FB CTRL cap_cmim w=70u l=70u
-XC6 FB CTRL cap_cmim w=70u l=70u
-XC7 FB CTRL cap_cmim w=70u l=70u
-XC8 FB CTRL cap_cmim w=70u l=70u
-XC9 FB CTRL cap_cmim w=70u l=70u
-XC10 FB CTRL cap_cmim w=70u l=70u
-XC11 FB CTRL cap_cmim w=70u l=70u
+* Put the bottom plates on CZ, the zero's node, to keep their substrate load off FB.
+XC1 FB CZ cap_cmim w=70u l=70u  $ 7.35 pF each, eleven make CINT
+XC2 FB CZ cap_cmim w=70u l=70u
+XC3 FB CZ cap_cmim w=70u l=70u
+XC4 FB CZ cap_cmim w=70u l=70u
+XC5 FB CZ cap_cmim w=70u l=70u
+XC6 FB CZ cap_cmim w=70u l=70u
+XC7 FB CZ cap_cmim w=70u l=70u
+XC8 FB CZ cap_cmim w=70u l=70u
+XC9 FB CZ cap_cmim w=70u l=70u
+XC10 FB CZ cap_cmim w=70u l=70u
+XC11 FB CZ cap_cmim w=70u l=70u
+
+* Zero of the integrator
+* The zero must sit low at light load, where the rail pole falls below the crossover, and vanish at
+* full load, where FB must hold through a 200 mV step. CTRL rises with load, so a pMOS with its
+* gate on VSS shorts the rppd as the load grows: about 62 kOhm at idle, 50 kOhm at 10 kOhm,
+* 33 kOhm at 1.2 kOhm and 9 kOhm at 120 Ohm at tt.
+XRZ1 CZ CZM VSS rppd w=1u l=291.65u  $ 75 kOhm, half of the idle zero
+XRZ2 CZM CTRL VSS rppd w=1u l=291.65u  $ 75 kOhm, 150 kOhm in all sets the light-load margin
+XPZ CZ VSS CTRL CTRL sg13_hv_pmos w=4u l=1u  $ Vsg is CTRL: 107 kOhm at idle, 10 kOhm at 120 Ohm load (tt)
 
 * Tail
 XMT1 TAIL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA of the 2 uA tail
@@ -56,6 +65,7 @@ XMBS VBP VBN VSS VSS sg13_hv_nmos w=0.5u l=8u  $ copies 0.5 uA from XMBN
 XMBP VBP VBP VDD VDD sg13_hv_pmos w=1u l=8u  $ gm/ID 3.6, leaves 0.5 V across the top sources
 
 * Estimated wire loads
+Cw_cz CZ VSS 10f
 Cw_tail TAIL VSS 5f
 Cw_y1 Y1 VSS 5f
 Cw_x1 X1 VSS 3f

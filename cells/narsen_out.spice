@@ -45,10 +45,10 @@ XMKD K K VSS VSS sg13_hv_nmos w=0.5u l=1u  $ takes the excess only
 XMS EAO K VSS VSS sg13_hv_nmos w=3u l=1u  $ six times the excess, beats the 2 uA amplifier output
 
 * Pull-down beyond the sink
-* XMR copies the follower from the same gate but runs from VDD into its own sink, so it takes
+* XMRF copies the follower from the same gate but runs from VDD into its own sink, so it takes
 * no share of CINT's current and the sensed current is unchanged. LEVEL sits where CTRL would be
 * with the follower at 0.3 uA, and the pair pulls CTRL down only while CTRL is above LEVEL.
-XMR VDD gate LEVEL VSS sg13_hv_nmos w=6u l=1u  $ a quarter of XMF, at a quarter of its 0.3 uA threshold
+XMRF VDD gate LEVEL VSS sg13_hv_nmos w=6u l=1u  $ a quarter of XMF, at a quarter of its 0.3 uA threshold
 XML LEVEL NLEV VSS VSS sg13_hv_nmos w=0.3u l=4u  $ 75 nA, 0.15 of the reference diode
 XPL NLEV PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
 XNL NLEV NLEV VSS VSS sg13_hv_nmos w=2u l=4u  $ reference diode for the level sink
