@@ -11,20 +11,26 @@ R1 = 60e3
 FLOOR_V = 0.45
 CEILING_V = 1.4
 CLAMP_CLEARANCE = 0.005
-LOADS = (60, 120, 240)
+LOADS = (60, 120, 1200)
+REGULATION_BAND = 0.005
 
 
-def operating_point(bench, code, vdd):
-    """CTRL and the clamp level in regulation at 120 Ohm, from a short transient."""
+def operating_point(bench, code, vdd, load=120):
+    """Rail, CTRL and the clamp level in regulation at a load, from a short transient."""
     saves = "v(ctrl) v(rail) v(ovp) v(xdut.xcore.xout.vcl)"
-    text = bench.deck(f"narsen regulation code {code}", code, step_sources(0.0, vdd),
-                      "tran 1n 200n", saves)
-    vectors = bench.run("regulation", text)
-    return float(vectors["v(ctrl)"][-1]), float(vectors["v(xdut.xcore.xout.vcl)"][-1])
+    text = bench.deck(f"narsen regulation code {code} at {load} Ohm", code,
+                      step_sources(0.0, vdd), "tran 1n 200n", saves, f"rload={load}")
+    vectors = bench.run(f"regulation_{load}ohm", text)
+    return {name: float(vectors[f"v({name})"][-1]) for name in ("rail", "ctrl", "xdut.xcore.xout.vcl")}
 
 
 def step_trip(bench, code, vdd, load):
-    """Rising trip of the step search at another load of the power stage."""
+    """Rising trip of the step search at another load, or None where the rail does not regulate."""
+    point = operating_point(bench, code, vdd, load)
+    if abs(point["rail"] - 1.2) > REGULATION_BAND:
+        log(f"{load} Ohm: the rail sits at {point['rail']:.4f} V with CTRL at {point['ctrl']:.3f} V, "
+            "out of regulation, so no step trip is taken")
+        return None
     trip, _ = find_trip(lambda s: trips(bench, code, s, vdd, f"rload={load}"), TARGET_MV)
     return trip
 
@@ -38,7 +44,8 @@ def main():
 
     # Place CTRL by the driver offset
     # Keep the floor at the clamp level or above, because the clamp holds CTRL there.
-    ctrl, clamp = operating_point(corner, code, vdd)
+    point = operating_point(corner, code, vdd)
+    ctrl, clamp = point["ctrl"], point["xdut.xcore.xout.vcl"]
     floor = max(FLOOR_V, clamp + CLAMP_CLEARANCE)
     log(f"CTRL {ctrl:.3f} V in regulation, clamp level {clamp:.3f} V, floor {floor:.3f} V")
 
@@ -70,7 +77,8 @@ def main():
     print(f"static_shift_high_mv = {shift['high']:.3f}")
     print(f"static_shift_mv = {max(abs(value) for value in shift.values()):.3f}")
     for load, trip in steps.items():
-        print(f"step_trip_{load}ohm_mv = {trip:.3f}")
+        if trip is not None:
+            print(f"step_trip_{load}ohm_mv = {trip:.3f}")
     print(f"transients = {nominal.count + corner.count}")
     return 0
 
