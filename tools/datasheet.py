@@ -334,6 +334,65 @@ def loop_gain(spec, config, run, out):
     return save(figure, out / "loop.png")
 
 
+LOAD_ROWS = (("loop_pm_60ohm", 60), ("loop_pm_120ohm", 120), ("loop_pm_1k2", 1.2e3),
+             ("loop_pm_10k", 10e3), ("loop_pm_idle", 1e6))
+STEP_ROWS = (("step_trip_60ohm", 60), ("step_trip_120ohm", 120), ("step_trip_1k2", 1.2e3))
+
+
+def corner_values(values, name):
+    """A row's value at each corner, without mismatch samples or swept places."""
+    return {record["where"]: record["value"] for record in values.get(name, [])
+            if " " not in record["where"]}
+
+
+def against_load(axis, values, config, rows, **style):
+    """One line a corner through the rows' values against the load."""
+    for corner in (corner["name"] for corner in config["corners"]):
+        points = [(load, corner_values(values, name).get(corner)) for name, load in rows]
+        points = [(load, value) for load, value in points if value is not None]
+        if points:
+            axis.semilogx(*zip(*points), "o-", color=COLOURS.get(corner), label=corner, **style)
+
+
+def margin_loads(values, config, run, out):
+    for name, _ in LOAD_ROWS + (("loop_pm_idle_47n", 0),):
+        if name not in values:
+            raise DatasheetError(f"values.csv: no {name} rows")
+    figure, (axis,) = new_figure()
+    against_load(axis, values, config, LOAD_ROWS, lw=1, ms=5)
+    for corner in (corner["name"] for corner in config["corners"]):
+        value = corner_values(values, "loop_pm_idle_47n").get(corner)
+        if value is not None:
+            axis.semilogx([1e6], [value], "s", color=COLOURS.get(corner), mfc="none", ms=7)
+    axis.axhline(55, color="0.5", lw=0.8, ls="--")
+    axis.axhline(45, color="0.5", lw=0.8, ls=":")
+    axis.set_xlabel("load (Ohm), idle plotted at 1 MOhm")
+    axis.set_ylabel("phase margin (deg)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="lower left")
+    caption(figure, run, "Regulation loop margin against load with 4.7 nF (circles) and at idle "
+            "with 47 nF (squares), limits 55 deg (dashed) and 45 deg at idle (dotted), "
+            f"{circuit_words(config)}. A corner without a point did not regulate at that load.")
+    return save(figure, out / "margin_loads.png")
+
+
+def trip_loads(values, config, run, out):
+    for name, _ in STEP_ROWS:
+        if name not in values:
+            raise DatasheetError(f"values.csv: no {name} rows")
+    figure, (axis,) = new_figure()
+    window = next(row for row in config["specification"] if row["name"] == "trip")
+    axis.axhspan(window["min"], window["max"], color="0.9", label="trip window after trim")
+    against_load(axis, values, config, STEP_ROWS, lw=1, ms=5)
+    axis.set_xlabel("load (Ohm)")
+    axis.set_ylabel("step trip after trim (mV)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="upper right")
+    caption(figure, run, "Step-searched trip with the code trimmed at 120 Ohm, 27 C and 3.3 V, "
+            f"{circuit_words(config)}. A corner without a point did not regulate at that load.")
+    return save(figure, out / "trip_loads.png")
+
+
 def layout_python():
     return os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or "python3"
 
@@ -507,6 +566,8 @@ def main():
         function_wave(spec, config, run, out)
         release_triangle(spec, config, run, out)
         loop_gain(spec, config, run, out)
+        margin_loads(values, config, run, out)
+        trip_loads(values, config, run, out)
         with tempfile.TemporaryDirectory() as scratch:
             for cell, gds in config["drawn"].items():
                 layout_picture(cell, ROOT / gds, run, out, Path(scratch))
