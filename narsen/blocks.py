@@ -14,7 +14,10 @@ RESPONSE_SPAN = 4e-6
 RESPONSE_POINTS = 2001
 CHARGE_RUN = 2e-6
 CHARGE_START = 50e-9
-CHARGE_STEPS = 7
+CHARGE_TAIL = 0.5e-6
+CHARGE_CEILING = 1.4
+CHARGE_SHARE = 0.5
+CHARGE_RESOLUTION = 0.4 / 2 ** 7
 FOLLOWER = "@n.xdut.xcore.xout.xmf.nsg13_hv_nmos[ids]"
 RESPONSE_CODE = 31
 
@@ -176,6 +179,25 @@ def dac(folder, header, netlist, vsns):
     return currents
 
 
+def peak_for(time, shape, level, target, ceiling):
+    """Lowest peak of a shaped input whose excess charge over a level reaches a target."""
+    low, high = level, ceiling
+    while high - low > 1e-6 * level:
+        middle = 0.5 * (low + high)
+        if excess_charge(time, middle * shape, level) >= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def charge_run_end(time, current, level):
+    """Run length after the input starts: the last time above the level, plus a tail."""
+    above = np.nonzero(current >= level)[0]
+    last = time[above[-1]] if above.size else 0.0
+    return min(last + CHARGE_TAIL, CHARGE_RUN)
+
+
 def charge(folder, header, netlist, code, vctrl, vdd, it, response):
     """Node charge: the comparator's trip against an input shaped as the loop's response.
 
@@ -184,27 +206,58 @@ def charge(folder, header, netlist, code, vctrl, vdd, it, response):
     """
     time, shape = response["time"], response["h"] / np.max(response["h"])
     keep = np.concatenate([np.arange(0, 60, 2), np.arange(60, len(time), 20)])
+    runs = 0
 
-    def trips(peak, run):
+    def trips(peak):
+        nonlocal runs
         points = " ".join(f"{CHARGE_START + time[k]:.9g} {peak * shape[k]:.6g}" for k in keep)
         body = comparator_body(code, vctrl, f"PWL(0 0 {CHARGE_START} 0 {points})")
-        # Stop at the trip, since only whether it comes matters
-        control = "\n".join([f"stop when v(ovp) > {vdd / 2}",
-                             f"tran 2n {CHARGE_START + CHARGE_RUN} 0 2n",
-                             "write out.raw v(ovp)"])
-        vectors = run_deck(folder / f"{run:02d}", deck("narsen model charge", header, netlist,
-                                                       body, control))
-        return np.max(vectors["v(ovp)"]) > vdd / 2
 
-    low, high = it, 1.4 * it
-    if not trips(high, 0):
-        raise SimulationError(f"{folder}: no trip at a peak of {high:.4g} A")
-    for run in range(1, CHARGE_STEPS + 1):
-        middle = 0.5 * (low + high)
-        if trips(middle, run):
-            high = middle
-        else:
-            low = middle
+        # Stop at the trip, or once the input has been below the threshold for a while
+        end = CHARGE_START + charge_run_end(time, peak * shape, it)
+        control = "\n".join([f"stop when v(ovp) > {vdd / 2}", f"tran 2n {end:.9g} 0 2n",
+                             "write out.raw v(ovp)"])
+        vectors = run_deck(folder / f"{runs:02d}", deck("narsen model charge", header, netlist,
+                                                        body, control))
+        runs += 1
+        tripped = np.max(vectors["v(ovp)"]) > vdd / 2
+        return tripped, vectors["time"][-1] - CHARGE_START
+
+    # Trip at the ceiling, which must come
+    ceiling = CHARGE_CEILING * it
+    tripped, stop = trips(ceiling)
+    if not tripped:
+        raise SimulationError(f"{folder}: no trip at a peak of {ceiling:.4g} A")
+
+    # Bracket the lowest peak by the charge that the ceiling's input carried until its trip
+    # That charge includes what arrived while the node slewed, so it bounds the node charge
+    # from above, and the bracket reaches down to half of it.
+    before = time <= stop
+    taken = excess_charge(time[before], ceiling * shape[before], it)
+    high = peak_for(time, shape, it, taken, ceiling)
+    low = max(it, peak_for(time, shape, it, CHARGE_SHARE * taken, ceiling))
+    low_known, high_known = low == it, high == ceiling
+
+    # Halve, then run an end of the bracket that no run has confirmed
+    while True:
+        while high - low > CHARGE_RESOLUTION * it:
+            middle = 0.5 * (low + high)
+            if trips(middle)[0]:
+                high, high_known = middle, True
+            else:
+                low, low_known = middle, True
+        if not high_known:
+            high_known = True
+            if not trips(high)[0]:
+                low, high = high, ceiling
+                continue
+        if not low_known:
+            low_known = True
+            if trips(low)[0]:
+                low, high = it, low
+                continue
+        break
+    log(f"node charge bracketed in {runs} runs")
     peak = 0.5 * (low + high)
     return excess_charge(time, peak * shape, it)
 
