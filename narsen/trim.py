@@ -18,7 +18,15 @@ LSB_MV = TARGET_MV / 40
 EXPECTED_SHIFT_MV = 12.0
 STEP_RUN = 2.5e-6
 RAMP_RATE = 0.5e-6 / 1e-3
+PASS_RATE = 20e-6 / 1e-3
 FAST = 20e-6
+RISE_SPAN = (0.6, 1.5)
+FALL_SPAN = (0.5, 0.05)
+RAMP_CHARGE = 100e-15
+WINDOW_LEAD = 30e-9
+WINDOW_TAIL = 15e-9
+WINDOW_GUARD = 20e-9
+WINDOW_WIDENING = (1, 4)
 RELEASE_MAX_STEPS = (100e-9, 70e-9, 50e-9, 35e-9)
 CELLS = ("narsen_iref", "narsen_ea", "narsen_out", "narsen_cmp", "narsen_trim", "narsen_start")
 ISUM_NOMINAL = 2.0e-6
@@ -28,11 +36,14 @@ def log(text):
     print(f"trim: {text}", flush=True)
 
 
-def step_run(bench, code, step_mv, vdd, power=""):
+def step_run(bench, code, step_mv, vdd, power="", stop=False):
+    """One step; with stop, the run ends where OVP rises."""
     saves = f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}"
+    analysis = [f"save {saves}", f"tran 1n {STEP_AT + STEP_RUN}"]
+    if stop:
+        analysis.insert(1, f"stop when v(ovp) > {vdd / 2}")
     text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code,
-                      step_sources(step_mv, vdd), f"save {saves}\ntran 1n {STEP_AT + STEP_RUN}",
-                      saves, power)
+                      step_sources(step_mv, vdd), "\n".join(analysis), saves, power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)
     check_regulation(vectors, vdd)
     return vectors
@@ -44,7 +55,7 @@ def ovp_edges(vectors, vdd):
 
 def trips(bench, code, step_mv, vdd, power="", quiet=None):
     """One step; a step that does not trip is kept in quiet as the loop's response."""
-    vectors = step_run(bench, code, step_mv, vdd, power)
+    vectors = step_run(bench, code, step_mv, vdd, power, stop=True)
     tripped = ovp_edges(vectors, vdd) > 0
     log(f"code {code}, step {step_mv:.2f} mV: {'trips' if tripped else 'no trip'}")
     if quiet is not None and not tripped and step_mv > quiet.get("step_mv", 0.0):
@@ -53,7 +64,7 @@ def trips(bench, code, step_mv, vdd, power="", quiet=None):
 
 
 def delay_ns(bench, code, vdd):
-    vectors = step_run(bench, code, 200.0, vdd)
+    vectors = step_run(bench, code, 200.0, vdd, stop=True)
     edge = measure.first_crossing(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
     if edge is None:
         log("200 mV step: OVP did not rise within the run")
@@ -61,22 +72,61 @@ def delay_ns(bench, code, vdd):
     return (edge - STEP_AT - EDGE / 2) * 1e9
 
 
-def triangle_table(code):
-    """Current triangle into CTRL, slow only where it crosses the thresholds."""
-    nominal = ISUM_NOMINAL * (24 + code) / 40
+def current_table(moves):
+    """PWL points from zero through (level, rate) moves; a rate of None is a fast move."""
     points = [(0.0, 0.0)]
-
-    def go(level, rate=None):
+    for level, rate in moves:
         t, i = points[-1]
         span = FAST if rate is None else abs(level - i) / rate
         points.append((t + span, level))
-
-    go(0.80 * nominal)
-    go(1.20 * nominal, RAMP_RATE)
-    go(0.36 * nominal)
-    go(0.14 * nominal, RAMP_RATE)
-    go(0.0)
     return np.array(points)
+
+
+def pass_table(code):
+    """Fast current triangle that finds both thresholds roughly."""
+    nominal = ISUM_NOMINAL * (24 + code) / 40
+    return current_table([(RISE_SPAN[0] * nominal, None), (RISE_SPAN[1] * nominal, PASS_RATE),
+                          (FALL_SPAN[0] * nominal, None), (FALL_SPAN[1] * nominal, PASS_RATE),
+                          (0.0, None)])
+
+
+def windows(rise, fall, widening=1):
+    """Slow windows around the thresholds of the fast pass, as (start, end) in sweep order.
+
+    The pass reads the rise high and the fall low by sqrt(2 Q rate), so each window reaches
+    that far beyond the reading for a node charge of up to RAMP_CHARGE.
+    """
+    spread = widening * np.sqrt(2 * RAMP_CHARGE * PASS_RATE)
+    lead, tail = widening * WINDOW_LEAD, widening * WINDOW_TAIL
+    if not 0 < fall < rise:
+        raise measure.MeasureError(f"fast pass: fall at {fall:.4g} A is not below the rise at "
+                                   f"{rise:.4g} A")
+    up = (rise - spread - lead, rise + tail)
+    down = (fall + spread + lead, max(fall - tail, 0.0))
+    if down[0] >= up[0]:
+        raise measure.MeasureError("the rise and fall windows overlap")
+    return up, down
+
+
+def triangle_table(up, down):
+    """Current triangle into CTRL, slow only through the two windows."""
+    return current_table([(up[0], None), (up[1], RAMP_RATE), (down[0], None),
+                          (down[1], RAMP_RATE), (0.0, None)])
+
+
+def window_miss(table, segment, edge, guard):
+    """Why an edge is not a reading of a ramp segment of a table, or None when it is."""
+    (start, begin), (end, finish) = table[segment], table[segment + 1]
+    rate = abs(finish - begin) / (end - start)
+    if edge is None:
+        return "no edge"
+    if edge < start:
+        return f"edge {(start - edge) * 1e6:.1f} us before the ramp"
+    if edge < start + guard / rate:
+        return f"edge {(edge - start) * 1e6:.1f} us into the ramp, inside its guard"
+    if edge > end:
+        return f"edge {(edge - end) * 1e6:.1f} us after the ramp"
+    return None
 
 
 # Devices whose saturation margin is printed at the rising threshold
@@ -105,16 +155,12 @@ def margins_at(vectors, when, names=None):
     return result
 
 
-def release(bench, code, vdd, power="", name="release"):
-    """Release ratio, both thresholds and the margins at the rising one."""
-    table = triangle_table(code)
+def triangle_run(bench, code, table, vdd, power, name, saves):
+    """One transient of a current triangle into CTRL, repeated with a shorter step if it stops."""
     pwl = " ".join(f"{t:.9g} {i:.9g}" for t, i in table)
     # Allow 50 iterations a step. A gmin of 10 pS leaks 30 pA at most.
     sources = (f"Vdd vdd 0 {vdd}\nVstep sense rail 0\nIinject 0 ctrl PWL({pwl})\n"
                ".option itl4=50 gmin=1e-11\n")
-    device_saves = " ".join(quantity(device, kind, name, bench.names)
-                            for device, kind in MARGIN_DEVICES for name in ("vds", "vdss"))
-    saves = f"v(ovp) v(rail) v(ctrl) {device_saves}"
 
     # Repeat with a shorter step where ngspice stops
     # The comparator's snap stops ngspice with a timestep too small at some corners, and which
@@ -129,13 +175,61 @@ def release(bench, code, vdd, power="", name="release"):
         except TimestepError:
             if attempt == len(RELEASE_MAX_STEPS) - 1:
                 raise
-            log(f"release triangle: timestep too small at a {step * 1e9:.0f} ns step, repeating")
+            log(f"{name}: timestep too small at a {step * 1e9:.0f} ns step, repeating")
     check_regulation(vectors, vdd)
-    current = np.interp(vectors["time"], table[:, 0], table[:, 1])
-    ratio, rise, fall = measure.release_ratio(vectors["time"], current, vectors["v(ovp)"], vdd / 2)
-    when = measure.first_crossing(vectors["time"], vectors["v(ovp)"], vdd / 2, +1)
-    margins = margins_at(vectors, when, bench.names)
-    ctrl = float(np.interp(when, vectors["time"], vectors["v(ctrl)"]))
+    return vectors
+
+
+def edges(vectors, vdd):
+    """First rising and falling edges of OVP, each None when it is missing."""
+    time, ovp = vectors["time"], vectors["v(ovp)"]
+    return (measure.first_crossing(time, ovp, vdd / 2, +1),
+            measure.first_crossing(time, ovp, vdd / 2, -1))
+
+
+def thresholds(vectors, table, vdd):
+    """Release ratio and both thresholds, read off the injected current at the edges."""
+    time = vectors["time"]
+    current = np.interp(time, table[:, 0], table[:, 1])
+    return measure.release_ratio(time, current, vectors["v(ovp)"], vdd / 2)
+
+
+def release(bench, code, vdd, power="", name="release"):
+    """Release ratio, both thresholds and the margins at the rising one."""
+    # Find both thresholds with the fast pass
+    table = pass_table(code)
+    vectors = triangle_run(bench, code, table, vdd, power, f"{name}_pass",
+                           "v(ovp) v(rail) v(ctrl)")
+    try:
+        _, rise, fall = thresholds(vectors, table, vdd)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"fast pass: {error}") from error
+    for segment, edge in zip((1, 3), edges(vectors, vdd)):
+        miss = window_miss(table, segment, edge, 0.0)
+        if miss:
+            raise measure.MeasureError(f"fast pass: a threshold is outside its span ({miss})")
+    log(f"release pass: rises at {rise * 1e6:.4f} uA, falls at {fall * 1e6:.4f} uA")
+
+    # Measure both slowly, each inside its window
+    device_saves = " ".join(quantity(device, kind, field, bench.names)
+                            for device, kind in MARGIN_DEVICES for field in ("vds", "vdss"))
+    saves = f"v(ovp) v(rail) v(ctrl) {device_saves}"
+    for widening in WINDOW_WIDENING:
+        table = triangle_table(*windows(rise, fall, widening))
+        vectors = triangle_run(bench, code, table, vdd, power, name, saves)
+        up, down = edges(vectors, vdd)
+        misses = [f"{label} {miss}" for label, miss in
+                  (("rise", window_miss(table, 1, up, WINDOW_GUARD)),
+                   ("fall", window_miss(table, 3, down, WINDOW_GUARD))) if miss]
+        if not misses:
+            break
+        log(f"release triangle: {', '.join(misses)} at {widening}x the windows")
+    else:
+        raise measure.MeasureError("release triangle: a threshold stayed outside its window")
+
+    ratio, rise, fall = thresholds(vectors, table, vdd)
+    margins = margins_at(vectors, up, bench.names)
+    ctrl = float(np.interp(up, vectors["time"], vectors["v(ctrl)"]))
     log(f"release triangle: rises at {rise * 1e6:.4f} uA, falls at {fall * 1e6:.4f} uA, "
         f"CTRL {ctrl:.3f} V")
     return {"ratio": ratio, "rise": rise, "fall": fall, "ctrl": ctrl, "margins": margins}

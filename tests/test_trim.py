@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from test_model import R1, TAU, exponential_block
 
-from narsen import blocks, spice, trim
+from narsen import blocks, measure, spice, trim
 
 
 def synthetic_trim(monkeypatch, tmp_path, trip_mv):
@@ -45,14 +45,113 @@ def test_trip_outside_the_trim_range_gives_no_code(monkeypatch, tmp_path, capsys
     assert "code =" not in output
 
 
-def test_triangle_slow_through_both_thresholds():
-    table = trim.triangle_table(16)
-    rates = np.abs(np.diff(table[:, 1]) / np.diff(table[:, 0]))
-    nominal = 2.0e-6
-    for (t0, i0), (t1, i1), rate in zip(table[:-1], table[1:], rates):
-        threshold = nominal if i1 > i0 else 0.25 * nominal
-        if min(i0, i1) < threshold < max(i0, i1):
-            assert rate <= 0.5e-6 / 1e-3 * 1.0001
+def rates(table):
+    return np.abs(np.diff(table[:, 1]) / np.diff(table[:, 0]))
+
+
+def test_pass_ramps_through_both_spans():
+    table = trim.pass_table(16)
+    ramps = rates(table)
+    assert table[1, 1] == pytest.approx(0.6 * 2e-6) and table[2, 1] == pytest.approx(1.5 * 2e-6)
+    assert table[3, 1] == pytest.approx(0.5 * 2e-6) and table[4, 1] == pytest.approx(0.05 * 2e-6)
+    assert ramps[1] == pytest.approx(trim.PASS_RATE) and ramps[3] == pytest.approx(trim.PASS_RATE)
+
+
+def test_windows_around_the_readings():
+    # sqrt(2 x 100 fC x 20 uA/ms) is 63.2 nA
+    up, down = trim.windows(1.6e-6, 0.4e-6)
+    assert up == pytest.approx((1.6e-6 - 63.25e-9 - 30e-9, 1.6e-6 + 15e-9), abs=0.01e-9)
+    assert down == pytest.approx((0.4e-6 + 63.25e-9 + 30e-9, 0.4e-6 - 15e-9), abs=0.01e-9)
+    wide_up, _ = trim.windows(1.6e-6, 0.4e-6, 4)
+    assert wide_up[1] - wide_up[0] == pytest.approx(4 * (up[1] - up[0]))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.4e-6, 1.6e-6), (1.6e-6, 0.0), (0.5e-6, 0.45e-6)])
+def test_swapped_or_overlapping_readings_fail(rise, fall):
+    with pytest.raises(measure.MeasureError):
+        trim.windows(rise, fall)
+
+
+def test_triangle_slow_through_both_windows():
+    up, down = trim.windows(1.6e-6, 0.4e-6)
+    table = trim.triangle_table(up, down)
+    # Check the rising moves through the rise window and the falling ones through the fall window
+    for (t0, i0), (t1, i1), rate in zip(table[:-1], table[1:], rates(table)):
+        low, high = sorted(up) if i1 > i0 else sorted(down)
+        if max(i0, i1) > low and min(i0, i1) < high:
+            assert rate <= trim.RAMP_RATE * 1.0001
+    assert table[1, 1] == pytest.approx(up[0]) and table[4, 1] == pytest.approx(down[1])
+
+
+def test_window_miss():
+    table = np.array([[0.0, 0.0], [10e-6, 1.0e-6], [210e-6, 1.1e-6], [230e-6, 0.0]])
+    assert trim.window_miss(table, 1, 100e-6, 20e-9) is None
+    assert trim.window_miss(table, 1, None, 20e-9) == "no edge"
+    assert "before the ramp" in trim.window_miss(table, 1, 5e-6, 20e-9)
+    assert "inside its guard" in trim.window_miss(table, 1, 40e-6, 20e-9)
+    assert "after the ramp" in trim.window_miss(table, 1, 215e-6, 20e-9)
+
+
+def comparator(table, rise, fall, charge, vdd=3.3, points=200001):
+    """OVP of a comparator that flips once the excess current has carried its node charge."""
+    time = np.linspace(0.0, table[-1, 0], points)
+    current = np.interp(time, table[:, 0], table[:, 1])
+    step = time[1] - time[0]
+    ovp = np.zeros_like(time)
+    high, node = False, 0.0
+    for k, value in enumerate(current):
+        node = max(node + ((fall - value) if high else (value - rise)) * step, 0.0)
+        if node >= charge:
+            high, node = not high, 0.0
+        ovp[k] = vdd if high else 0.0
+    vectors = {"time": time, "v(ovp)": ovp, "v(rail)": 1.2 + 0 * time, "v(ctrl)": 1.1 + 0 * time}
+    for device, kind in trim.MARGIN_DEVICES:
+        vectors[trim.quantity(device, kind, "vds")] = 0.8 + 0 * time
+        vectors[trim.quantity(device, kind, "vdss")] = 0.2 + 0 * time
+    return vectors
+
+
+def synthetic_release(monkeypatch, rise, fall, charge, slow_rise=None):
+    """release() on a synthetic comparator; slow_rise moves the rise after the fast pass."""
+    runs = []
+
+    def triangle_run(bench, code, table, vdd, power, name, saves):
+        runs.append(name)
+        moved = slow_rise if slow_rise is not None and len(runs) > 1 else rise
+        return comparator(table, moved, fall, charge)
+
+    monkeypatch.setattr(trim, "triangle_run", triangle_run)
+    return runs
+
+
+def test_release_reads_the_slow_thresholds(monkeypatch):
+    runs = synthetic_release(monkeypatch, 1.55e-6, 0.40e-6, 35e-15)
+    result = trim.release(SimpleNamespace(names={}), 6, 3.3)
+    # A 0.5 uA/ms ramp reads each threshold late by sqrt(2 Q rate), 5.9 nA
+    assert result["rise"] == pytest.approx(1.55e-6 + 5.9e-9, abs=1e-9)
+    assert result["fall"] == pytest.approx(0.40e-6 - 5.9e-9, abs=1e-9)
+    assert result["ratio"] == pytest.approx(0.3941 / 1.5559, abs=0.0005)
+    assert runs == ["release_pass", "release"]
+
+
+def test_release_widens_a_window_that_misses(monkeypatch):
+    # 300 fC puts the fast pass 110 nA high, beyond the first window
+    runs = synthetic_release(monkeypatch, 1.55e-6, 0.40e-6, 300e-15)
+    result = trim.release(SimpleNamespace(names={}), 6, 3.3)
+    assert result["rise"] == pytest.approx(1.55e-6 + 17.3e-9, abs=1e-9)
+    assert runs == ["release_pass", "release", "release"]
+
+
+def test_release_fails_when_a_threshold_leaves_every_window(monkeypatch):
+    synthetic_release(monkeypatch, 1.55e-6, 0.40e-6, 35e-15, slow_rise=1.9e-6)
+    with pytest.raises(measure.MeasureError, match="outside its window"):
+        trim.release(SimpleNamespace(names={}), 6, 3.3)
+
+
+def test_release_fails_without_a_trip(monkeypatch):
+    synthetic_release(monkeypatch, 5e-6, 0.40e-6, 35e-15)
+    with pytest.raises(measure.MeasureError):
+        trim.release(SimpleNamespace(names={}), 6, 3.3)
 
 
 def test_nominal_header_keeps_the_corner():
