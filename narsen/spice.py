@@ -159,6 +159,8 @@ class Bench:
         self.netlist = Path(netlist).resolve()
         self.count = 0
         self.names = {}
+        self.nodesets = {}
+        self.last = None
 
     def deck(self, title, code, sources, analysis, saves, power=""):
         return "\n".join([
@@ -184,7 +186,36 @@ class Bench:
     def run(self, name, text, timeout=600):
         """Run one deck; return its raw vectors."""
         self.count += 1
-        return run_deck(self.folder / f"{self.count:02d}_{name}", text, timeout)
+        self.last = self.folder / f"{self.count:02d}_{name}"
+        return run_deck(self.last, text, timeout)
+
+
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    if "Initial Transient Solution" not in log:
+        return {}
+    lines = iter(log.split("Initial Transient Solution", 1)[1].splitlines())
+
+    # Skip to the rule under the column titles
+    for line in lines:
+        if line.split()[:1] == ["----"]:
+            break
+    voltages = {}
+    for line in lines:
+        words = line.split()
+        if len(words) != 2:
+            break
+        name, value = words
+        if re.fullmatch(r"[\w.]+", name):
+            voltages[name] = float(value)
+    return voltages
+
+
+def nodeset(voltages):
+    """A .nodeset card for node voltages, or nothing."""
+    if not voltages:
+        return ""
+    return ".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in voltages.items())
 
 
 def run_deck(folder, text, timeout=600):

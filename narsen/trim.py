@@ -10,13 +10,16 @@ import numpy as np
 from . import blocks, corners, measure, model
 from .search import find_trip
 from .spice import (EDGE, MIDSCALE, ROOT, STEP_AT, Bench, SimulationError, TimestepError,
-                    check_regulation, design_header, instance_names, nominal_header,
-                    step_sources)
+                    check_regulation, design_header, initial_solution, instance_names, nodeset,
+                    nominal_header, step_sources)
 
 TARGET_MV = 120.0
 LSB_MV = TARGET_MV / 40
 EXPECTED_SHIFT_MV = 12.0
 STEP_RUN = 2.5e-6
+SETTLE_AFTER = 1e-6
+SETTLE_LEVEL = 0.85
+TRIP_NODE = "v(xdut.xcore.xcmp.trip)"
 RAMP_RATE = 0.5e-6 / 1e-3
 PASS_RATE = 20e-6 / 1e-3
 FAST = 20e-6
@@ -36,16 +39,31 @@ def log(text):
     print(f"trim: {text}", flush=True)
 
 
-def step_run(bench, code, step_mv, vdd, power="", stop=False):
-    """One step; with stop, the run ends where OVP rises."""
+def step_run(bench, code, step_mv, vdd, power="", stop=False, settle=False):
+    """One step; with stop, the run ends where OVP rises, and with settle, also where the
+    comparator is back at rest after the overshoot.
+    """
     saves = f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}"
-    analysis = [f"save {saves}", f"tran 1n {STEP_AT + STEP_RUN}"]
+    analysis = [f"tran 1n {STEP_AT + STEP_RUN}"]
     if stop:
-        analysis.insert(1, f"stop when v(ovp) > {vdd / 2}")
-    text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code,
-                      step_sources(step_mv, vdd), "\n".join(analysis), saves, power)
+        analysis.insert(0, f"stop when v(ovp) > {vdd / 2}")
+    # The sensed current is back under the threshold within 0.5 us of the step in every run,
+    # so a node back near VDD a microsecond after the step cannot trip any more.
+    if settle:
+        saves += f" {TRIP_NODE}"
+        analysis.insert(0, f"stop when time > {STEP_AT + SETTLE_AFTER:.4g} when {TRIP_NODE} > "
+                           f"{SETTLE_LEVEL * vdd:.4g}")
+    analysis.insert(0, f"save {saves}")
+
+    # Start from the operating point of the code's first run, which every step shares
+    key = (code, power)
+    sources = step_sources(step_mv, vdd) + bench.nodesets.get(key, "")
+    text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code, sources,
+                      "\n".join(analysis), saves, power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)
     check_regulation(vectors, vdd)
+    if key not in bench.nodesets:
+        bench.nodesets[key] = nodeset(initial_solution((bench.last / "run.log").read_text()))
     return vectors
 
 
@@ -54,8 +72,13 @@ def ovp_edges(vectors, vdd):
 
 
 def trips(bench, code, step_mv, vdd, power="", quiet=None):
-    """One step; a step that does not trip is kept in quiet as the loop's response."""
-    vectors = step_run(bench, code, step_mv, vdd, power, stop=True)
+    """One step; a step that does not trip is kept in quiet as the loop's response.
+
+    A run that quiet does not collect ends once the comparator is back at rest, at the bench's
+    own load only, because other loads move the loop's poles.
+    """
+    settle = quiet is None and not power
+    vectors = step_run(bench, code, step_mv, vdd, power, stop=True, settle=settle)
     tripped = ovp_edges(vectors, vdd) > 0
     log(f"code {code}, step {step_mv:.2f} mV: {'trips' if tripped else 'no trip'}")
     if quiet is not None and not tripped and step_mv > quiet.get("step_mv", 0.0):

@@ -227,3 +227,68 @@ def test_schematic_keeps_its_names():
     netlist = spice.ROOT / "cells/narsen_cmp.spice"
     names = spice.instance_names(netlist, "narsen_cmp", ["xm10a", "xm8c"])
     assert names == {"xm10a": "xm10a", "xm8c": "xm8c"}
+
+
+SOLUTION_LOG = """
+Circuit: narsen trim step 119.50 mv code 6
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        3.3
+rail                                   1.19998
+xdut.xcore.xcmp.trip                   3.12438
+vstep#branch                      -9.99837e-06
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_read_from_the_log():
+    voltages = spice.initial_solution(SOLUTION_LOG)
+    assert voltages == {"vdd": 3.3, "rail": 1.19998, "xdut.xcore.xcmp.trip": 3.12438}
+    assert spice.nodeset(voltages) == (".nodeset v(vdd)=3.3 v(rail)=1.19998 "
+                                       "v(xdut.xcore.xcmp.trip)=3.12438")
+
+
+def test_no_solution_in_the_log_gives_no_nodeset():
+    assert spice.initial_solution("Circuit: narsen\nError: no such vector\n") == {}
+    assert spice.nodeset({}) == ""
+
+
+def step_deck(monkeypatch, tmp_path, **options):
+    """Deck of one step run, and the bench after it."""
+    bench = spice.Bench(tmp_path, "* header", tmp_path / "cells.spice")
+    decks = []
+
+    def run(name, text, timeout=600):
+        decks.append(text)
+        bench.count += 1
+        bench.last = tmp_path
+        (tmp_path / "run.log").write_text(SOLUTION_LOG)
+        return {"time": np.array([0.0, 1e-6]), "v(rail)": np.array([1.2, 1.2]),
+                "v(ovp)": np.array([0.0, 0.0])}
+
+    monkeypatch.setattr(bench, "run", run)
+    trim.step_run(bench, 6, 118.0, 3.3, **options)
+    trim.step_run(bench, 6, 119.0, 3.3, **options)
+    return decks, bench
+
+
+def test_step_runs_share_the_first_operating_point(monkeypatch, tmp_path):
+    decks, bench = step_deck(monkeypatch, tmp_path)
+    assert ".nodeset" not in decks[0]
+    assert ".nodeset v(vdd)=3.3 v(rail)=1.19998" in decks[1]
+    assert list(bench.nodesets) == [(6, "")]
+
+
+def test_step_run_stops(monkeypatch, tmp_path):
+    decks, _ = step_deck(monkeypatch, tmp_path)
+    assert "stop when" not in decks[0]
+    decks, _ = step_deck(monkeypatch, tmp_path, stop=True)
+    assert "stop when v(ovp) > 1.65\n" in decks[0] and "stop when time" not in decks[0]
+    decks, _ = step_deck(monkeypatch, tmp_path, stop=True, settle=True)
+    assert "stop when time > 1.2e-06 when v(xdut.xcore.xcmp.trip) > 2.805\n" in decks[0]
+    assert "write out.raw v(ovp) v(rail) v(ctrl)" in decks[0] and "xcmp.trip)\n.endc" in decks[0]
