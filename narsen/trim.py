@@ -181,9 +181,11 @@ def margins_at(vectors, when, names=None):
 def triangle_run(bench, code, table, vdd, power, name, saves):
     """One transient of a current triangle into CTRL, repeated with a shorter step if it stops."""
     pwl = " ".join(f"{t:.9g} {i:.9g}" for t, i in table)
-    # Allow 50 iterations a step. A gmin of 10 pS leaks 30 pA at most.
+    # Allow 50 iterations a step. A gmin of 10 pS leaks 30 pA at most. A truncation error
+    # limit of 1 shortens the step as the comparator starts to snap, which ngspice otherwise
+    # meets with a whole 100 ns step and then cannot resolve.
     sources = (f"Vdd vdd 0 {vdd}\nVstep sense rail 0\nIinject 0 ctrl PWL({pwl})\n"
-               ".option itl4=50 gmin=1e-11\n")
+               ".option itl4=50 gmin=1e-11 trtol=1\n")
 
     # Repeat with a shorter step where ngspice stops
     # The comparator's snap stops ngspice with a timestep too small at some corners, and which
