@@ -92,7 +92,12 @@ the Python model says so; its parameters come from block runs of the same netlis
        for the model's block runs, 122 s for the release triangle in two attempts). That is
        over the plan's 4 minutes and stands in ``signoff/pending``. In the CI run of facfe09, before the model, the same
        run took 244 s at tt and 237 s at ss_cold. Schematic (070e532): 19 to 21 transients,
-       179 s at tt and 228 s at ss_cold.
+       179 s at tt and 228 s at ss_cold. Revision dac3d16 ends each step run once its outcome
+       is known, runs the release triangle slowly only in windows found by a fast pass and
+       brackets the node charge from its first run (``doc/failures/trim_run_time.rst``). On
+       the extracted comparator and DAC a trim run then takes 21 or 22 transients and 129 to
+       147 s under ``signoff sim`` at tt and its three temperatures, and 143 s at ss_cold with
+       seed 3, with the figures of revision 9559687. A CI run has yet to confirm the time.
    * - O1
      - A simple OTA cannot reach the string pMOS gate, and IREF settles near 10 uA.
      - serious

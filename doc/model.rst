@@ -65,7 +65,7 @@ h(t)                   the whole circuit at code 31, one step just under the tri
                        nominal static trip of codes 0, 16 and 31 at the corner, of code 16 at the
                        other conditions), the follower's drain current against time
 Q                      the comparator block driven by a current shaped as h, the lowest peak that
-                       trips it found by halving, and the excess charge of that peak
+                       trips it found by halving (see below), and the excess charge of that peak
 σ(I_off)               the kit's mismatch figures (``sg13g2_moshv_mismatch.lib``: threshold 7 mV·um
                        and current factor 0.5% for the nMOS, 4.5 mV·um and 0.4% for the pMOS) with
                        gm and ids of the sink pair XM10/XM11 and the sense pair XM7/XM8 at the
@@ -77,6 +77,20 @@ noise                  ``.noise`` of the comparator at its rising threshold, inp
 
 The noise is an estimate from ``.noise``, because ngspice's devices make no noise in a
 transient. The model refers it to the rail by R1.
+
+The node charge takes the most runs of a set. The first run drives the comparator with a peak
+of 1.4 times the threshold, and it must trip. The excess charge that its input has carried when
+OVP rises is more than Q, because the input keeps charging the node while it slews, so the
+halving starts between the peaks whose excess charge is that charge and half of it. It stops
+once the bracket is 0.3% of the threshold wide (0.4/2⁷, the resolution of a halving from the
+threshold to 1.4 times it). An end of the bracket that no run has confirmed is then run, and a
+run that contradicts it opens the bracket to the threshold or to 1.4 times it. Each run stops
+at the trip, or 0.5 us after its input has fallen below the threshold for the last time,
+because the node only discharges after that. A set takes six or seven runs, each ending by
+about 0.9 us, where eight runs of up to 2.05 us were needed before. In the trim run at tt on
+the extracted comparator and DAC of revision dac3d16 (``python3 -m narsen.trim --corner tt``),
+Q came out as 94.6 fC in seven runs, against 94.1 fC in eight runs on revision 9559687, a
+difference within the resolution.
 
 The bench measures a full set at the corner's own temperature and supply, and sets with one
 response at -20, 27 and 105 C (3.3 V) and at 3.0 and 3.6 V (27 C). Between them the model
@@ -113,6 +127,24 @@ Run it at one corner outside signoff with::
 It simulates the schematic cells unless you give ``--netlist`` (for example the extracted
 cells that a signoff run wrote, ``build/signoff/narsen/spec/trim/tt/cells.spice``). The
 ``trim`` bench runs the same code under signoff.
+
+A step run ends where OVP rises, since only whether it trips matters. A step that does not
+trip runs the whole 2.5 us in the midscale search, because the highest of them gives the model
+its loop response. Elsewhere, at the bench's own 120 Ohm load, it ends once the comparator's
+TRIP node is back above 0.85 VDD at least 1 us after the step, since the sensed current falls
+below the threshold within about 0.5 us of the step and decays from there. Every step run of a
+code starts from the operating point of that code's first run (a ``.nodeset`` of every node
+voltage), which spares ngspice its gmin stepping.
+
+The release triangle takes two transients. A fast pass ramps the current into CTRL at
+20 uA/ms from 0.6 to 1.5 times the nominal threshold (2 uA · (24 + code)/40) and from 0.5 to
+0.05 times it, and reads both thresholds, the rise high and the fall low by up to
+√(2 Q dI/dt) (63 nA for 100 fC). The slow triangle then crosses each threshold at 0.5 uA/ms
+inside a window that covers that error with 30 nA to spare on the approach and 15 nA beyond,
+and moves fast elsewhere. Each slow edge must come at least 20 nA into its window's ramp. If
+one does not, the triangle is run again with windows four times as wide, and if it still does
+not, the tool fails. The ratio, both thresholds, CTRL and the saturation margins are read off
+the slow triangle, as before.
 
 Running the model
 -----------------
