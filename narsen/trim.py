@@ -44,22 +44,20 @@ def step_run(bench, code, step_mv, vdd, power="", stop=False, settle=False):
     comparator is back at rest after the overshoot.
     """
     saves = f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}"
-    analysis = [f"tran 1n {STEP_AT + STEP_RUN}"]
-    if stop:
-        analysis.insert(0, f"stop when v(ovp) > {vdd / 2}")
+    stops = [f"stop when v(ovp) > {vdd / 2}"] if stop else []
     # The sensed current is back under the threshold within 0.5 us of the step in every run,
     # so a node back near VDD a microsecond after the step cannot trip any more.
     if settle:
         saves += f" {TRIP_NODE}"
-        analysis.insert(0, f"stop when time > {STEP_AT + SETTLE_AFTER:.4g} when {TRIP_NODE} > "
-                           f"{SETTLE_LEVEL * vdd:.4g}")
-    analysis.insert(0, f"save {saves}")
+        stops.append(f"stop when time > {STEP_AT + SETTLE_AFTER:.4g} when {TRIP_NODE} > "
+                     f"{SETTLE_LEVEL * vdd:.4g}")
+    analysis = "\n".join([f"save {saves}", *stops, f"tran 1n {STEP_AT + STEP_RUN}"])
 
     # Start from the operating point of the code's first run, which every step shares
     key = (code, power)
     sources = step_sources(step_mv, vdd) + bench.nodesets.get(key, "")
     text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code, sources,
-                      "\n".join(analysis), saves, power)
+                      analysis, saves, power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)
     check_regulation(vectors, vdd)
     if key not in bench.nodesets:
