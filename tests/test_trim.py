@@ -292,3 +292,20 @@ def test_step_run_stops(monkeypatch, tmp_path):
     decks, _ = step_deck(monkeypatch, tmp_path, stop=True, settle=True)
     assert "stop when time > 1.2e-06 when v(xdut.xcore.xcmp.trip) > 2.805\n" in decks[0]
     assert "write out.raw v(ovp) v(rail) v(ctrl)" in decks[0] and "xcmp.trip)\n.endc" in decks[0]
+
+
+def test_triangle_repeats_with_a_shorter_step(monkeypatch, tmp_path):
+    bench = spice.Bench(tmp_path, "* header", tmp_path / "cells.spice")
+    decks = []
+
+    def run(name, text, timeout=600):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.TimestepError("timestep too small")
+        return {"time": np.array([0.0, 1e-6]), "v(rail)": np.array([1.2, 1.2]),
+                "v(ovp)": np.array([0.0, 0.0])}
+
+    monkeypatch.setattr(bench, "run", run)
+    trim.triangle_run(bench, 6, trim.pass_table(6), 3.3, "", "release_pass", "v(ovp) v(rail)")
+    assert len(decks) == 2
+    assert "trtol=1" in decks[0] and "tran 1e-07 " in decks[0] and "tran 7e-08 " in decks[1]
