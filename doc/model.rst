@@ -79,12 +79,13 @@ The noise is an estimate from ``.noise``, because ngspice's devices make no nois
 transient. The model refers it to the rail by R1.
 
 The node charge takes the most runs of a set. The first run drives the comparator with a peak
-of 1.4 times the threshold, and it must trip. The excess charge that its input has carried when
+of twice the threshold, and it must trip, because the lowest peak that trips sits near 1.3
+times the threshold since the integrator has its zero. The excess charge that its input has carried when
 OVP rises is more than Q, because the input keeps charging the node while it slews, so the
 halving starts between the peaks whose excess charge is that charge and half of it. It stops
-once the bracket is 0.3% of the threshold wide (0.4/2⁷, the resolution of a halving from the
-threshold to 1.4 times it). An end of the bracket that no run has confirmed is then run, and a
-run that contradicts it opens the bracket to the threshold or to 1.4 times it. Each run stops
+once the bracket is 0.3% of the threshold wide (0.4/2⁷ of the threshold). An end of the
+bracket that no run has confirmed is then run, and a run that contradicts it opens the bracket
+to the threshold or to the first run's peak. Each run stops
 at the trip, or 0.5 us after its input has fallen below the threshold for the last time,
 because the node only discharges after that. A set takes six or seven runs, each ending by
 about 0.9 us, where eight runs of up to 2.05 us were needed before. In the trim run at tt on
