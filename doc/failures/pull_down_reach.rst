@@ -1,14 +1,13 @@
 Pull-down out of reach on large steps
 =====================================
 
-A step of SENSE above about 550 mV drove the rail the wrong way. With the amplifier of revision
-57b68c4 (no zero in series with CINT), the ``overshoot`` deck's 600 mV step lifted the rail
-120.5 mV at ss_cold and 46.6 mV at ff_hot. With the zero of revision 9559687 the same step gave
-24.3 / 28.0 / 21.6 mV at tt / ss_cold / ff_hot, but a 1.0 V step at ss_cold
-(``signoff sim signoff/narsen.toml overshoot --corner ss_cold --at large_step=1.0``) took the
-rail from 1.200 to 1.570 V. In that run the pull-down peaked at 4.4 uA and the follower was cut
-off. Every figure here is from the schematic (``signoff sim``, with the comparator and the DAC
-extracted).
+Large steps of SENSE drove the rail the wrong way. With the amplifier of revision 57b68c4 (no
+zero in series with CINT) in place of today's, the ``overshoot`` deck's 600 mV step lifted the
+rail 120.5 mV at ss_cold and 46.6 mV at ff_hot. With the zero of revision 9559687 the same step
+gave 24.3 / 28.0 / 21.6 mV at tt / ss_cold / ff_hot, but a 1.0 V step at ss_cold (``signoff sim
+signoff/narsen.toml overshoot --corner ss_cold --at large_step=1.0``) took the rail from 1.200
+to 1.570 V. In that run the pull-down peaked at 4.4 uA and the follower was cut off. Every
+figure here is from the schematic (``signoff sim``, with the comparator and the DAC extracted).
 
 Cause
 -----
@@ -30,10 +29,10 @@ step at ss_cold still lifted the rail 70.7 mV, with the pull-down at its new cei
 
 A copy of the excess (XNC) now feeds a pMOS mirror (XBD1 to XBD4, XBT1 to XBT3) that returns
 three quarters of it to the pair's tail. The tail therefore grows with the excess, up to four
-times its 1 uA, and the pull-down with it. The boost's loop gain stays below one, and it dies
-with PDN while CTRL is below LEVEL, so the pull-down is still off in regulation, at the trip and
-at the release. The 1.0 V step at ss_cold then lifts the rail 46.5 mV, with the pull-down at
-10.9 uA.
+times its 1 uA, and the pull-down with it (up to 32 uA). The boost's loop gain stays below one,
+and it dies with PDN while CTRL is below LEVEL, so the pull-down is still off in regulation, at
+the trip and at the release. The 1.0 V step at ss_cold then lifts the rail 46.5 mV, with the
+pull-down at 10.9 uA.
 
 The rail rise against the step height, from ``signoff sim signoff/narsen.toml overshoot
 --corner CORNER -j 2 --at large_step=0.2,0.3,0.4,0.5,0.6`` on revision bdb0c2c (figure
@@ -47,11 +46,15 @@ ss_cold  0.5 mV    2.0 mV    9.6 mV    16.0 mV   21.4 mV
 ff_hot   0.6 mV    1.8 mV    6.7 mV    14.0 mV   20.1 mV
 =======  ========  ========  ========  ========  ========
 
-OVP was low again after every step had gone. The pull-down peaked at 6.6 / 6.1 / 7.0 uA on the
-600 mV step and carried 0.00013 / 0.0000003 / 0.077 nA in regulation at 10 mA
-(``pull_down_load_na``). ``hold``, ``function`` and ``idle`` read the same as before the change
-at the three corners (FB held for the whole 4.995 us run, supply current 25.72 / 23.92 /
-27.96 uA, clamp current in idle regulation 0.000018 / 0.00000004 / 0.063 nA).
+OVP was low again after every step had gone. The pull-down peaked at 6.6 / 6.1 / 7.0 uA (tt /
+ss_cold / ff_hot) on the 600 mV step and carried 0.00013 / 0.0000003 / 0.077 nA in regulation
+at 10 mA (``pull_down_load_na``). ``hold``, ``function`` and ``idle`` read the same as before
+the change at the three corners (FB held for the whole 4.995 us run, supply current 25.72 /
+23.92 / 27.96 uA, clamp current in idle regulation 0.000018 / 0.00000004 / 0.063 nA), and so
+does ``startup`` at tt (rail peak 5.7 and 5.6 mV over 1.2 V with VREF late). ``signoff sim
+signoff/narsen.toml trim --corner tt -j 2 --samples 0`` gave the same trip after trim (119.6 mV
+at code 6), release ratio (0.255) and delay (116 ns) with and without the change, so the
+pull-down moves neither the trip nor the release.
 
-The remaining rise comes from the first 100 ns after the edge, while CTRL climbs 70 to 100 mV to
-LEVEL and PDN charges, and not from the pull-down's reach.
+The remaining rise comes from the first 100 ns after the edge, while CTRL climbs 70 to 100 mV
+to LEVEL and PDN charges, and not from the pull-down's reach.
