@@ -52,14 +52,23 @@ foreach name $names
     alter @vsense[acmag] = 0
 
     * Step CTRL through the zero with a 132 mV overshoot
+    * FB's peak and its largest offset from 300 ns after the edge show the hold at this load.
     if $stepped[$&index] eq 1
       alterparam step = 0.132
       reset
       tran 2n 3u 0 5n
       meas tran ctrl_before avg v(ctrl) from=0.3u to=0.49u
       meas tran ctrl_low min v(ctrl) from=0.5u to=3u
+      meas tran fb_before avg v(xdut.fb) from=0.3u to=0.49u
+      meas tran fb_high max v(xdut.fb) from=0.5u to=3u
+      meas tran fb_late_high max v(xdut.fb) from=0.8u to=3u
+      meas tran fb_late_low min v(xdut.fb) from=0.8u to=3u
       let ctrl_step_mv = (ctrl_before - ctrl_low) * 1000
+      let fb_step_mv = (fb_high - fb_before) * 1000
+      let fb_held_mv = max(fb_late_high - fb_before, fb_before - fb_late_low) * 1000
       echo "ctrl_step_{$name}_mv = $&ctrl_step_mv"
+      echo "fb_step_{$name}_mv = $&fb_step_mv"
+      echo "fb_held_{$name}_mv = $&fb_held_mv"
     end
   else
     echo "loop_loads: $name: the rail does not regulate, no margin taken"
