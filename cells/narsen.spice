@@ -10,7 +10,7 @@ Xea VDD_EA VSS VREF SENSE FB FBA EAO CTRL PBIAS SS narsen_ea
 Xout VDD_OUT VSS EAO SNS CTRL PBIAS HOLD narsen_out
 Xcmp VDD_CMP VSS SNS CTRL I1 I2 OVP PBIAS OVPHOLD narsen_cmp
 Xtrim VDD_TRIM VSS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I1 I2 narsen_trim
-Xstart VDD_START VSS PBIAS SU HOLD SS OVPHOLD narsen_start
+Xstart VDD_START VSS PBIAS EAO SU HOLD SS OVPHOLD narsen_start
 
 * Estimated wire loads between the leaves
 * PBIAS runs to every leaf, so it gets the longest route.

@@ -88,9 +88,11 @@ def startup(folder):
 
     # OVP through the 10 us and 1 us supply ramps
     edges = supply_edges(time, supply, vectors["v(ovp)"])
-    steady_rail(time, vectors["v(rail_step)"], 10e-6)
+    level = steady_rail(time, vectors["v(rail_step)"], 10e-6)
+    print(f"1 us supply ramp: rail settles at {level:.4f} V")
     print(f"ovp_edges_10us = {edges}")
     print(f"ovp_edges_1us = {supply_edges(time, vectors['v(vdd_step)'], vectors['v(ovp_step)'])}")
+    print(f"ramp_1us_peak_mv = {rail_peak_mv(vectors['v(rail_step)']):.2f}")
 
 
 def startup_slow(folder):
@@ -99,11 +101,36 @@ def startup_slow(folder):
     level = steady_rail(time, rail, 50e-6)
     print(f"slow ramp: rail settles at {level:.4f} V")
     print(f"ovp_edges_1ms = {supply_edges(time, supply, vectors['v(ovp)'])}")
+    print(f"ramp_1ms_peak_mv = {rail_peak_mv(rail):.2f}")
+
+
+def start_case(time, supply, rail, ovp, span=10e-6):
+    """Rail peak over nominal in mV and OVP edges of one start-up, whose rail must end in regulation."""
+    level = steady_rail(time, np.asarray(rail, float), span)
+    return rail_peak_mv(rail), supply_edges(time, supply, ovp), level
+
+
+def startup_ramp(folder):
+    vectors = rawfile.read(folder / "startup_ramp.raw")
+    time = vectors["time"]
+
+    # Supply ramp of 100 us
+    peak, edges, level = start_case(time, vectors["v(vdd)"], vectors["v(rail)"], vectors["v(ovp)"])
+    print(f"100 us supply ramp: rail settles at {level:.4f} V")
+    print(f"ramp_100us_peak_mv = {peak:.2f}")
+    print(f"ovp_edges_100us = {edges}")
+
+    # Reference ahead of the supply
+    peak, edges, level = start_case(time, vectors["v(vdd_late)"], vectors["v(rail_first)"], vectors["v(ovp_first)"])
+    print(f"reference first: rail settles at {level:.4f} V")
+    print(f"vref_first_peak_mv = {peak:.2f}")
+    print(f"ovp_edges_vref_first = {edges}")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    {"hold": hold, "startup": startup, "startup_slow": startup_slow}[sys.argv[1]](folder)
+    benches = {"hold": hold, "startup": startup, "startup_slow": startup_slow, "startup_ramp": startup_ramp}
+    benches[sys.argv[1]](folder)
 
 
 if __name__ == "__main__":

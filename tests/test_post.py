@@ -70,8 +70,37 @@ def test_steady_rail_fails_off_regulation():
         post.steady_rail(time, np.full_like(time, 1.1), 1e-5)
 
 
+def start(peak=1.23):
+    time, supply = ramp(rise=100e-6, end=200e-6, points=2001)
+    rail = np.interp(time, [0, 60e-6, 80e-6, 100e-6, 200e-6], [0, 0, peak, 1.2, 1.2])
+    return time, supply, rail
+
+
+def test_start_case_reads_peak_and_edges():
+    time, supply, rail = start()
+    ovp = np.where((time > 20e-6) & (time < 30e-6), supply, 0)
+    peak, edges, level = post.start_case(time, supply, rail, ovp)
+    assert peak == pytest.approx(30.0)
+    assert edges == 1
+    assert level == pytest.approx(1.2)
+
+
+def test_start_case_fails_off_regulation():
+    time, supply, rail = start()
+    with pytest.raises(measure.MeasureError):
+        post.start_case(time, supply, rail - 0.1, np.zeros_like(time))
+
+
+def test_start_case_fails_on_a_short_output():
+    time, supply, rail = start()
+    with pytest.raises(measure.MeasureError):
+        post.start_case(time, supply, rail, np.zeros(10))
+
+
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(rawfile.RawFileError):
         post.startup(tmp_path)
     with pytest.raises(rawfile.RawFileError):
         post.startup_slow(tmp_path)
+    with pytest.raises(rawfile.RawFileError):
+        post.startup_ramp(tmp_path)
