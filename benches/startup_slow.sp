@@ -13,9 +13,10 @@ Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 * The whole circuit stalls near 0.8 V of supply without the looser Newton limit and gmin.
 .option method=gear reltol=1e-4 itl4=50 gmin=1e-11
 
+* Limit the step to 0.1 us, because with 0.2 us the run stops where SS releases the OVP hold.
 .control
 save v(vdd) v(rail) v(ovp)
-tran 0.2u 1.1m 0 0.2u
+tran 0.1u 1.1m 0 0.1u
 write startup_slow.raw v(vdd) v(rail) v(ovp)
 .endc
 .end

@@ -39,15 +39,14 @@ XSC SS VSS cap_cmim w=57.7u l=57.7u  $ 5 pF, 18 us from 0 to VREF
 XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 
 * Fast ramp past VREF
-* Past the loop's range SS only has to reach VDD, where it releases the OVP hold, so two PBIAS
-* units take over once SS passes 0.74 to 0.92 V. The slow ramp alone released the hold 40 us later.
+* Past the loop's range SS only has to reach VDD, where it releases the OVP hold, so about 1 uA
+* takes over once SS passes 0.74 to 0.92 V. The slow ramp alone released the hold 40 us later.
 XQP1 QM1 PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit
 XQP2 QM2 PBIAS QM1 VDD sg13_hv_pmos w=2u l=8u  $ stacked units, 0.125 uA load
 XQP3 QM3 PBIAS QM2 VDD sg13_hv_pmos w=2u l=8u
 XQP4 FASTN PBIAS QM3 VDD sg13_hv_pmos w=2u l=8u
 XQN FASTN SS VSS VSS sg13_hv_nmos w=0.35u l=8u  $ trips at 0.74 V (ff_hot) to 0.92 V (ss_cold)
-XFP1 SF PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit
-XFP2 SF PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ second unit, 1 uA in all
+XFP SF PBIAS VDD VDD sg13_hv_pmos w=1u l=2u  $ about 1 uA, a small gate, because SF falls 2 V when the switch closes
 XFS SS FASTN SF VDD sg13_hv_pmos w=1u l=0.5u  $ switch
 
 * Output stage at its ceiling
