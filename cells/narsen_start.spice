@@ -40,7 +40,8 @@ XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 
 * Fast ramp past VREF
 * Past the loop's range SS only has to reach VDD, where it releases the OVP hold, so about 1 uA
-* takes over once SS passes 0.74 to 0.92 V. The slow ramp alone released the hold 40 us later.
+* takes over once SS passes 0.74 to 0.92 V. With the slow ramp alone the hold lasted into the
+* steps of the function bench.
 XQP1 QM1 PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit
 XQP2 QM2 PBIAS QM1 VDD sg13_hv_pmos w=2u l=8u  $ stacked units, 0.125 uA load
 XQP3 QM3 PBIAS QM2 VDD sg13_hv_pmos w=2u l=8u

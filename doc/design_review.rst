@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, and a second
 review added the light-load case R2-1. The first circuit was then read as netlists and
-waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3-10. Each
+waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3-10. A review
+of the whole circuit in cases beyond the rows gave R4-1 to R4-5, of which R4-3 is fixed here. Each
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
@@ -275,6 +276,25 @@ the Python model says so; its parameters come from block runs of the same netlis
      - minor
      - As R3-4: the kick needs VREF on its gate.
      - As R3-4.
+   * - R4-3
+     - On a 100 us supply ramp the rail overshoots, because the soft start ends while VDD is
+       still near 2.1 V and the amplifier winds up against the follower gate's ceiling:
+       68.5 mV at ff, 3.0 V and 105 C and 90.7 mV at ff, 3.6 V and -20 C (``signoff sim`` of
+       ``startup_ramp`` on revision 9559687).
+     - serious
+     - ``narsen_start`` holds the soft start back while the output stage sits at its ceiling: a
+       third-size copy of XM5 on EAO flags the ceiling, and while that flag and OVPHOLD are high a
+       0.5 uA sink draws SS down, so SS stays near FB. SS rises at about 33 mV/us while it leads
+       the amplifier and at about 250 mV/us once it passes 0.74 to 0.92 V, so OVP is released
+       as early as before (``doc/failures/startup_slow_ramp_overshoot.rst``).
+     - ``signoff sim`` runs of revision 4d6b1c7 (own rows ``startup_ramp_1us``,
+       ``startup_ramp_100us``, ``startup_ramp_1ms``, ``startup_vref_first``,
+       ``startup_ovp_100us`` and ``startup_ovp_vref_first``): rail peak over 1.2 V on a 1 us
+       ramp 11.96 / 11.72 / 12.59 mV, on a 100 us ramp 15.80 / 16.73 / 13.68 mV, on a 1 ms
+       ramp 3.61 / 3.67 / 7.32 mV, with VREF 20 us ahead of a 10 us ramp 12.13 / 11.69 /
+       12.86 mV, no OVP edge. At ss, 3.0 V and 105 C, ff, 3.6 V and -20 C, and ff, 3.0 V and
+       105 C the peaks are at most 24.8 mV. ``loop`` converges into regulation at the three
+       corners.
 
 Planted faults
 --------------

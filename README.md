@@ -2,7 +2,7 @@
 
 Narsen is a trimmed dynamic over-voltage monitor for the 1.2 V core rail of an accelerator chip, on IHP SG13G2. It watches the rail through the regulator's own error amplifier. The amplifier integrates on CINT, which runs from FB to the amplifier output CTRL, so FB stays at the 0.6 V reference and an overshoot ΔV at the top of the divider pushes ΔV/R1 through CINT into CTRL. The output stage is an nMOS source follower with a fixed sink, so the follower's drain current drops by that amount. The comparator mirrors the follower's drain current, adds the trimmed reference currents I1 and I2, and compares the sum with a replica of the sink. OVP rises when ΔV/R1 exceeds I1 + I2 and falls when it drops below I1, because I2 is switched off while OVP is high. With R1 = 60 kOhm and I1 + I2 = 2 uA the trip is a 120 mV overshoot, and every current is a copy of 0.6 V across five R1 units, so the threshold tracks the resistors.
 
-Beyond about 240 mV the overshoot current exceeds the sink and the follower cuts off. A pull-down on CTRL, driven from a replica of the follower, then takes over, so the loop never drives the rail the wrong way. At power-up the start-up sequencer `narsen_start` holds the follower gate low and the clamp off until the reference current is up, releases the amplifier into a soft start, and holds OVP low until the comparator's reference legs have their headroom, whatever the order of VDD and VREF.
+Beyond about 240 mV the overshoot current exceeds the sink and the follower cuts off. A pull-down on CTRL, driven from a replica of the follower, then takes over, so the loop never drives the rail the wrong way. At power-up the start-up sequencer `narsen_start` holds the follower gate low and the clamp off until the reference current is up, releases the amplifier into a soft start, and holds OVP low until the comparator's reference legs have their headroom, whatever the order of VDD and VREF. While the supply is still too low to carry the rail, the follower gate sits at VDD and the soft start is held back, so on a slow supply ramp the rail follows what the supply allows and does not overshoot when it catches up.
 
 Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on one 3.0 to 3.6 V supply, from -20 to 105 C.
 
@@ -16,7 +16,7 @@ Narsen has no logic block: the trim code is held at the five TRIM pins by the ch
  VREF ──► [IREF: symmetrical OTA, pMOS, 5 x R1 string] ── PBIAS ──► EA, OUT, CMP, TRIM
  follower drain = SNS ──► [CMP: M7 diode + I1 + switched I2, cascoded M8 vs cascoded M11, inverter] ──► OVP
                           [TRIM: 5-bit DAC from PBIAS, 1:3 split] ── I1, I2 ──┘
- PBIAS, VREF ──► [START: reference alive, dummy I2 leg, soft-start ramp] ── HOLD, SS, OVPHOLD ──► OUT, EA, CMP
+ PBIAS, SU, EAO ──► [START: reference alive, dummy I2 leg, soft-start ramp held at the ceiling] ── HOLD, SS, OVPHOLD ──► OUT, EA, CMP
 ```
 
 ## Pins
@@ -64,6 +64,19 @@ The project's own rows, from the same run:
 | Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.5 mV |
 | OVP edges on a 1 us supply ramp | 0 | 0 | 0 | 0 |
 | OVP edges on a 1 ms supply ramp | 0 | 0 | 0 | 0 |
+
+The start-up rows on slow supply ramps came after that run, together with the start-up sequencer that holds the soft start back while the output stage sits at its ceiling. The figures below come from single `signoff sim` runs of revision 4d6b1c7, with the comparator and the DAC extracted and the other leaves from their schematics. With the reference first, VREF rises 20 us before a supply ramp of 10 us.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Rail peak over 1.2 V, supply rising in 1 us | -30 to 60 mV | 11.96 mV | 11.72 mV | 12.59 mV |
+| Rail peak over 1.2 V, supply rising in 100 us | -30 to 60 mV | 15.80 mV | 16.73 mV | 13.68 mV |
+| Rail peak over 1.2 V, supply rising in 1 ms | -30 to 60 mV | 3.61 mV | 3.67 mV | 7.32 mV |
+| Rail peak over 1.2 V, VREF ahead of the supply | -30 to 60 mV | 12.13 mV | 11.69 mV | 12.86 mV |
+| OVP edges on a 100 us supply ramp | 0 | 0 | 0 | 0 |
+| OVP edges with VREF ahead of the supply | 0 | 0 | 0 | 0 |
+
+At ss with 3.0 V and 105 C, ff with 3.6 V and -20 C, and ff with 3.0 V and 105 C the rail peaks at most 6.19, 24.80 and 13.58 mV over 1.2 V in these cases and in the late-reference ones, with no OVP edge. In the same runs the late-reference peaks fell to 11.72 to 13.01 mV, `settle_us` stayed at 1.07 / 1.19 / 1.17 us, the decks that start from the operating point (`loop`, `hold`, `idle`, `overshoot`) converged into regulation at the three corners without ngspice's transient operating point, `function` passed, and `narsen_start` drew 1.63 / 1.76 / 1.80 uA in the `function` window (tt / ss_cold / ff_hot).
 
 The drawn blocks' own rows, on their extracted netlists alone, from the same run:
 
