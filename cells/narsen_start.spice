@@ -34,7 +34,7 @@ XGN1 HOLD ALIVE VSS VSS sg13_hv_nmos w=0.6u l=0.5u
 * the loop follows with little headroom.
 XSP1 SSM PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit
 XSP2 SSM2 PBIAS SSM VDD sg13_hv_pmos w=2u l=8u  $ stacked units divide the current
-XSP3 SS PBIAS SSM2 VDD sg13_hv_pmos w=2u l=8u
+XSP3 SS PBIAS SSM2 VDD sg13_hv_pmos w=2u l=8u  $ third unit, 0.17 uA
 XSC SS VSS cap_cmim w=57.7u l=57.7u  $ 5 pF, 18 us from 0 to VREF
 XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 
@@ -44,8 +44,8 @@ XSR SS HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ resets the ramp during the hold
 * steps of the function bench.
 XQP1 QM1 PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit
 XQP2 QM2 PBIAS QM1 VDD sg13_hv_pmos w=2u l=8u  $ stacked units, 0.125 uA load
-XQP3 QM3 PBIAS QM2 VDD sg13_hv_pmos w=2u l=8u
-XQP4 FASTN PBIAS QM3 VDD sg13_hv_pmos w=2u l=8u
+XQP3 QM3 PBIAS QM2 VDD sg13_hv_pmos w=2u l=8u  $ stacked unit
+XQP4 FASTN PBIAS QM3 VDD sg13_hv_pmos w=2u l=8u  $ fourth unit, 0.125 uA
 XQN FASTN SS VSS VSS sg13_hv_nmos w=0.35u l=8u  $ trips at 0.74 V (ff_hot) to 0.92 V (ss_cold)
 XFP SF PBIAS VDD VDD sg13_hv_pmos w=1u l=2u  $ about 1 uA, a small gate, because SF falls 2 V when the switch closes
 XFS SS FASTN SF VDD sg13_hv_pmos w=1u l=0.5u  $ switch
