@@ -74,19 +74,6 @@ XPD6 CTRL PDN VSS VSS sg13_hv_nmos w=1u l=1u  $ copy of XND
 XPD7 CTRL PDN VSS VSS sg13_hv_nmos w=1u l=1u  $ copy of XND
 XPD8 CTRL PDN VSS VSS sg13_hv_nmos w=1u l=1u  $ copy of XND
 
-* Boost the tail with the excess
-* Three quarters of the excess return to the tail, so the tail grows to four times its 1 uA and
-* the pull-down to 32 uA as the excess grows. The boost's loop gain stays below one, so it cannot
-* latch, and it dies with PDN while CTRL is below the level.
-XNC BOOST PDN VSS VSS sg13_hv_nmos w=1u l=1u  $ copy of XND, carries the excess
-XBD1 BOOST BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ diode unit, short so BOOST keeps up with PDN
-XBD2 BOOST BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ diode unit
-XBD3 BOOST BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ diode unit
-XBD4 BOOST BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ diode unit, four in the diode
-XBT1 PTAIL BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ tail unit, three against four return 3/4
-XBT2 PTAIL BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ tail unit
-XBT3 PTAIL BOOST VDD VDD sg13_hv_pmos w=2u l=1u  $ tail unit
-
 * Start-up hold
 * Hold the follower gate, not CTRL, and keep the clamp off, so the release starts from a low gate.
 XHG gate HOLD VSS VSS sg13_hv_nmos w=1u l=1u  $ sinks the 1.5 uA load and the clamp's pull on EAO
@@ -99,5 +86,4 @@ Cw_vcl VCL VSS 10f
 Cw_k K VSS 3f
 Cw_level LEVEL VSS 5f
 Cw_pdn PDN VSS 3f
-Cw_boost BOOST VSS 3f
 .ends narsen_out

@@ -27,15 +27,21 @@ Fix
 XPD is now eight copies of XND, so the ratio holds at every corner. With that alone the 1.0 V
 step at ss_cold still lifted the rail 70.7 mV, with the pull-down at its new ceiling of 7.8 uA.
 
-A copy of the excess (XNC) now feeds a pMOS mirror (XBD1 to XBD4, XBT1 to XBT3) that returns
-three quarters of it to the pair's tail. The tail therefore grows with the excess, up to four
-times its 1 uA, and the pull-down with it (up to 32 uA). The boost's loop gain stays below one,
-and it dies with PDN while CTRL is below LEVEL, so the pull-down is still off in regulation, at
-the trip and at the release. The 1.0 V step at ss_cold then lifts the rail 46.5 mV, with the
-pull-down at 10.9 uA.
+A copy of the excess (XNC) was then made to feed a pMOS mirror that returned three quarters of
+it to the pair's tail, so that the tail and the pull-down grew with the excess (up to 32 uA).
+The 1.0 V step at ss_cold then lifted the rail 46.5 mV. That boost was taken out again: its
+positive loop broke the DC operating point of the whole circuit at ss, -20 C and 3.3 V (a
+condition of the model's sets), where gmin stepping and source stepping failed and ngspice fell
+back to a transient operating point with the soft start still low, so the ``model`` bench
+stopped with the rail at 0.06 V. With the boost's three tail units removed the same operating
+point converged into regulation. The boost only mattered beyond 600 mV: the pull-down peaks at
+5.9 to 6.6 uA on the 600 mV step, under the 8 uA that the eight copies of XND reach, so without
+the boost the 600 mV step lifts the rail 20.6 / 21.3 / 19.9 mV (tt / ss_cold / ff_hot,
+``signoff sim`` of ``overshoot``, revision 9bcdff3 with the boost removed), against 20.8 /
+21.4 / 20.1 mV with it.
 
 The rail rise against the step height, from ``signoff sim signoff/narsen.toml overshoot
---corner CORNER -j 2 --at large_step=0.2,0.3,0.4,0.5,0.6`` on revision bdb0c2c (figure
+--corner CORNER -j 2 --at large_step=0.2,0.3,0.4,0.5,0.6`` on revision bdb0c2c, with the boost (figure
 ``step600_rise_mv``, schematic):
 
 =======  ========  ========  ========  ========  ========
