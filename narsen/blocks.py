@@ -6,7 +6,7 @@ import numpy as np
 
 from .model import excess_charge
 from .spice import (MIDSCALE, STEP_AT, Bench, SimulationError, check_regulation, code_params,
-                    initial_solution, nodeset, nominal_header, run_deck, step_sources)
+                    nominal_header, run_deck, step_sources)
 
 R_STRING_UNITS = 5
 HOLD_ABOVE = 0.2
@@ -20,8 +20,6 @@ CHARGE_SHARE = 0.5
 CHARGE_RESOLUTION = 0.4 / 2 ** 7
 FOLLOWER = "@n.xdut.xcore.xout.xmf.nsg13_hv_nmos[ids]"
 RESPONSE_CODE = 31
-# Nodes that the bench's sources drive, left out of a guide taken at another supply
-DRIVEN = {"vdd", "vin", "vref_source", "trim0", "trim1", "trim2", "trim3", "trim4"}
 
 
 def log(text):
@@ -264,13 +262,12 @@ def charge(folder, header, netlist, code, vctrl, vdd, it, response):
     return excess_charge(time, peak * shape, it)
 
 
-def response(bench, code, step_v, vdd, guide=""):
+def response(bench, code, step_v, vdd):
     """Sensed current per volt of step against time from the step, and CTRL before it."""
     saves = f"v(ovp) v(rail) v(ctrl) {FOLLOWER}"
     # Guide the operating point to regulation, because at -20 C and 3.3 V on the slow
-    # process it otherwise settles with the soft start low and the rail near 0 V. A guide
-    # from a regulating run at another condition leads it there where the rail alone does not.
-    sources = step_sources(step_v * 1e3, vdd) + (guide or ".nodeset v(rail)=1.2 v(sense)=1.2") + "\n"
+    # process it otherwise settles with the start-up hold on and the rail near 0 V.
+    sources = step_sources(step_v * 1e3, vdd) + ".nodeset v(rail)=1.2 v(sense)=1.2\n"
     text = bench.deck(f"narsen loop response {step_v * 1e3:.1f} mV", code, sources,
                       f"save {saves}\ntran 1n {STEP_AT + RESPONSE_SPAN}", saves)
     vectors = bench.run(f"response_{step_v * 1e3:.1f}mV", text)
@@ -293,28 +290,17 @@ def shape_from(vectors, step_v):
     return {"step": step_v, "time": grid, "h": h, "ctrl": ctrl}
 
 
-def guide_from(folder):
-    """A .nodeset card from the first loop response of a set, which started in regulation."""
-    runs = sorted((Path(folder) / "loop").glob("*_response_*"))
-    if not runs:
-        return ""
-    voltages = initial_solution((runs[0] / "run.log").read_text())
-    return nodeset({name: value for name, value in voltages.items() if name not in DRIVEN})
-
-
-def characterise(folder, header, netlist, temp, vdd, steps=(), responses=(), guide=""):
+def characterise(folder, header, netlist, temp, vdd, steps=(), responses=()):
     """One parameter set from block runs at a temperature and supply.
 
-    The loop's responses are measured at the given steps, or taken as given, and their
-    operating point is guided by a .nodeset card where one is given.
+    The loop's responses are measured at the given steps, or taken as given.
     """
     start = time.time()
     text = nominal_header(header, temp, vdd)
     bench = Bench(folder / "loop", text, netlist)
 
     # Measure the loop's sensed-current response, which also gives CTRL in regulation
-    responses = list(responses) + [response(bench, RESPONSE_CODE, step, vdd, guide)
-                                   for step in steps]
+    responses = list(responses) + [response(bench, RESPONSE_CODE, step, vdd) for step in steps]
     ctrl = responses[0]["ctrl"]
 
     # Measure the blocks around that level

@@ -41,17 +41,11 @@ def response_steps(codes):
 
 def parameters(folder, header, netlist, temp, vdd):
     sets = {}
-    guide = ""
     for k, (set_temp, set_vdd) in enumerate(conditions(temp, vdd)):
         # Measure the response at every checked code only at the corner's own condition
         steps = response_steps(CHECK_CODES if k == 0 else (model.MIDSCALE,))
         name = blocks.set_name(set_temp, set_vdd)
-        sets[name] = blocks.characterise(folder / name, header, netlist, set_temp, set_vdd, steps,
-                                         guide=guide)
-
-        # Lead the next set's operating point from the corner's own, which regulates
-        if k == 0:
-            guide = blocks.guide_from(folder / name)
+        sets[name] = blocks.characterise(folder / name, header, netlist, set_temp, set_vdd, steps)
 
     # Estimate the comparator's noise and offset sigma at the corner
     own = sets[blocks.set_name(temp, vdd)]
