@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from .model import excess_charge
-from .spice import (MIDSCALE, STEP_AT, Bench, SimulationError, check_regulation, code_params,
-                    nominal_header, run_deck, step_sources)
+from .spice import (MIDSCALE, REGULATION_NODESET, STEP_AT, Bench, SimulationError,
+                    check_regulation, code_params, nominal_header, run_deck, step_sources)
 
 R_STRING_UNITS = 5
 HOLD_ABOVE = 0.2
@@ -265,9 +265,7 @@ def charge(folder, header, netlist, code, vctrl, vdd, it, response):
 def response(bench, code, step_v, vdd):
     """Sensed current per volt of step against time from the step, and CTRL before it."""
     saves = f"v(ovp) v(rail) v(ctrl) {FOLLOWER}"
-    # Guide the operating point to regulation, because at -20 C and 3.3 V on the slow
-    # process it otherwise settles with the start-up hold on and the rail near 0 V.
-    sources = step_sources(step_v * 1e3, vdd) + ".nodeset v(rail)=1.2 v(sense)=1.2\n"
+    sources = step_sources(step_v * 1e3, vdd) + REGULATION_NODESET
     text = bench.deck(f"narsen loop response {step_v * 1e3:.1f} mV", code, sources,
                       f"save {saves}\ntran 1n {STEP_AT + RESPONSE_SPAN}", saves)
     vectors = bench.run(f"response_{step_v * 1e3:.1f}mV", text)

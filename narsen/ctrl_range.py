@@ -3,8 +3,7 @@ import sys
 import time
 
 from .search import find_trip
-from .spice import SimulationError
-from .spice import step_sources
+from .spice import REGULATION_NODESET, SimulationError, step_sources
 from .trim import TARGET_MV, benches, log, midscale_code, release, trips
 
 R1 = 60e3
@@ -19,7 +18,8 @@ def operating_point(bench, code, vdd, load=120):
     """Rail, CTRL and the clamp level in regulation at a load, from a short transient."""
     saves = "v(ctrl) v(rail) v(ovp) v(xdut.xcore.xout.vcl)"
     text = bench.deck(f"narsen regulation code {code} at {load} Ohm", code,
-                      step_sources(0.0, vdd), "tran 1n 200n", saves, f"rload={load}")
+                      step_sources(0.0, vdd) + REGULATION_NODESET, "tran 1n 200n", saves,
+                      f"rload={load}")
     vectors = bench.run(f"regulation_{load}ohm", text)
     return {name: float(vectors[f"v({name})"][-1]) for name in ("rail", "ctrl", "xdut.xcore.xout.vcl")}
 

@@ -53,6 +53,11 @@ def code_params(code):
     return f".param {bits}\n"
 
 
+# Lead a whole-circuit operating point to regulation. Without it the DC solution fails to
+# converge at ss, 27 C and 3.3 V, and ngspice's transient fallback leaves the soft start low.
+REGULATION_NODESET = ".nodeset v(rail)=1.2 v(sense)=1.2\n"
+
+
 def step_sources(step_mv, vdd):
     """Supply and the rail step at SENSE, with a 10 ns edge."""
     height = step_mv / 1000

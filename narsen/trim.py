@@ -9,9 +9,9 @@ import numpy as np
 
 from . import blocks, corners, measure, model
 from .search import find_trip
-from .spice import (EDGE, MIDSCALE, ROOT, STEP_AT, Bench, SimulationError, TimestepError,
-                    check_regulation, design_header, initial_solution, instance_names, nodeset,
-                    nominal_header, step_sources)
+from .spice import (EDGE, MIDSCALE, REGULATION_NODESET, ROOT, STEP_AT, Bench, SimulationError,
+                    TimestepError, check_regulation, design_header, initial_solution,
+                    instance_names, nodeset, nominal_header, step_sources)
 
 TARGET_MV = 120.0
 LSB_MV = TARGET_MV / 40
@@ -55,7 +55,7 @@ def step_run(bench, code, step_mv, vdd, power="", stop=False, settle=False):
 
     # Start from the operating point of the code's first run, which every step shares
     key = (code, power)
-    sources = step_sources(step_mv, vdd) + bench.nodesets.get(key, "")
+    sources = step_sources(step_mv, vdd) + bench.nodesets.get(key, REGULATION_NODESET)
     text = bench.deck(f"narsen trim step {step_mv:.2f} mV code {code}", code, sources,
                       analysis, saves, power)
     vectors = bench.run(f"step_{step_mv:.2f}mV", text)

@@ -279,8 +279,9 @@ def step_deck(monkeypatch, tmp_path, **options):
 
 def test_step_runs_share_the_first_operating_point(monkeypatch, tmp_path):
     decks, bench = step_deck(monkeypatch, tmp_path)
-    assert ".nodeset" not in decks[0]
+    assert ".nodeset v(rail)=1.2 v(sense)=1.2\n" in decks[0]
     assert ".nodeset v(vdd)=3.3 v(rail)=1.19998" in decks[1]
+    assert ".nodeset v(rail)=1.2 v(sense)=1.2" not in decks[1]
     assert list(bench.nodesets) == [(6, "")]
 
 
