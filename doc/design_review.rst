@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, and a second
 review added the light-load case R2-1. The first circuit was then read as netlists and
 waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3-10. A review
-of the whole circuit in cases beyond the rows gave R4-1 to R4-5, of which R4-3 is fixed here. Each
+of the whole circuit in cases beyond the rows gave R4-1 to R4-5, and a reading of the rules
+drawn from them gave R4-6 to R4-10. R4-1 and R4-3 to R4-6 are settled here; R4-2 and R4-7 to
+R4-10 belong to the static comparator, which is not built yet. Each
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from the CI run of revision f732abb, at tt (3.3 V,
+Unless a line says otherwise, a result comes from the CI run of revision cc82787, at tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
 that order. In that run every whole-circuit bench simulates the comparator ``narsen_cmp`` and
 the trim DAC ``narsen_trim`` from the extraction of their drawn layouts (transistors and wiring
@@ -38,16 +40,14 @@ the Python model says so; its parameters come from block runs of the same netlis
        gave 4.5 / 5.4 / 3.3 MHz on the first circuit, short of the plan's 10 MHz at tt and
        6 MHz at ss_cold. The hold was shown instead, at the three corners and on the eight
        mismatch samples.
-     - ``hold``: ``fb_hold_us`` 3.45 / 4.995 / 2.90 us, ``fb_settle_ns`` 222.9 / 227.1 / 230.1 ns,
-       ``fb_peak_mv`` 26.4 / 24.1 / 30.7 mV. At tt and ff_hot the hold ends at OVP's release,
-       4.45 and 3.90 us into the run, where FB dips 3.08 and 3.37 mV below its level for under
-       5 ns. At ss_cold the release comes at 5.22 us with a 2.40 mV dip, and FB stays within
-       3 mV to the end of the run (4.995 us). Schematic (070e532): 4.995 us at every corner; one
-       ``signoff sim signoff/narsen.toml hold --corner ff_hot --schematic`` run gave a 2.59 mV dip
-       at the release, so the extracted wiring adds about 0.8 mV to it. The eight mismatch
-       samples were run on the schematic only (``--samples 8`` at tt: 4.995 us in every sample,
-       settling in 202 to 213 ns). On the first circuit FB left the band at the release at
-       ff_hot (2.77 us). ``loop``: crossover at the amplifier input 8.4 / 8.6 / 7.5 MHz.
+     - ``hold``: ``fb_hold_us`` 4.995 / 4.995 / 4.995 us (the whole run), ``fb_settle_ns`` 217.9 /
+       226.0 / 73.8 ns, ``fb_peak_mv`` 37.3 / 33.6 / 43.4 mV. The zero in series with CINT
+       (R4-1) leaves about 9 kOhm at 120 Ohm, so FB peaks 10 to 13 mV higher than in the CI run
+       of f732abb (26.4 / 24.1 / 30.7 mV), where the hold ended at OVP's release at tt and
+       ff_hot (3.45 and 2.90 us, with dips of 3.08 and 3.37 mV). ``loop``: crossover at the
+       amplifier input 6.6 / 6.9 / 5.7 MHz, where it was 8.4 / 8.6 / 7.5 MHz without the zero.
+       The eight mismatch samples were run on the schematic only, before the zero (070e532,
+       ``--samples 8`` at tt: 4.995 us in every sample, settling in 202 to 213 ns).
    * - B2
      - Weak-inversion mirrors put the release ratio outside 0.25 ± 0.04 in about 14% of samples.
      - serious
@@ -55,9 +55,9 @@ the Python model says so; its parameters come from block runs of the same netlis
        CTRL (see R3-9). M7/M8 at gm/ID 5, 98 um² a side from two 7/7 um instances. The
        replica's cascode sits at a fixed level, and a catch keeps the replica in saturation
        after the trip (``doc/failures/sink_gate_kick.rst``).
-     - ``release_ratio_mc`` (eight seeds at tt, extracted comparator and DAC): 0.2435, 0.2542,
-       0.2559, 0.2562, 0.2632, 0.2645, 0.2809 and 0.2262, mean 0.2556 and sigma 0.016, every
-       sample inside the window. Schematic (070e532): 0.2357 to 0.2667, mean 0.249 and sigma
+     - ``release_ratio_mc`` (eight seeds at tt, extracted comparator and DAC): 0.2488, 0.2360,
+       0.2442, 0.2660, 0.2488, 0.2553, 0.2736 and 0.2547, mean 0.2534 and sigma 0.012, every
+       sample inside the window (0.2262 to 0.2809 in the CI run of f732abb). Schematic (070e532): 0.2357 to 0.2667, mean 0.249 and sigma
        0.010. A sigma from eight samples is known to within a factor of about 1.5 either way,
        so the two runs do not tell a change of the spread. Block bench ``cmp_static``, 30 seeds
        at tt on the schematic: ratio sigma 0.0111 against the 0.013 target
@@ -67,45 +67,45 @@ the Python model says so; its parameters come from block runs of the same netlis
      - serious
      - The ``loop`` bench breaks the regulation loop in the SENSE wire and prints each loop's
        crossover.
-     - ``pm_deg`` 72.8 / 76.3 / 69.5 deg at 84 / 69 / 99 kHz. The first run gave 35.6 deg at
-       57 kHz, see ``doc/failures/power_stage_gate_resistance.rst``.
+     - ``pm_deg`` 95.8 / 95.2 / 97.8 deg at 92 / 73 / 115 kHz with the zero of R4-1 (72.8 / 76.3 /
+       69.5 deg at 84 / 69 / 99 kHz without it, CI run of f732abb). The first run gave 35.6 deg
+       at 57 kHz, see ``doc/failures/power_stage_gate_resistance.rst``.
    * - B4
      - The dynamic trip shift uses up the downward trim range.
      - serious
      - DAC law IREF (24 + code)/40, range -48 to +45 mV.
-     - ``trim``: midscale trip 136.1 / 135.9 / 136.6 mV, code 11 from the model at the three
-       corners (8 to 12 across the samples), trip after trim 120.6 / 120.1 / 120.6 mV.
-       Schematic (070e532): midscale 134.9 mV at tt, code 12, trip after trim 122.4 / 121.9 /
-       122.4 mV. ``model``: the model's step trip at codes 0 / 16 / 31 is 85.8 / 136.2 /
-       182.9 mV at tt against 85.2 / 136.3 / 183.3 mV on the transistors, and
-       ``trip_error_mv`` is 0.625 / 0.375 / 0.625 mV (row ``model_trip``, at most 3 mV). The
-       range reaches 85 to 183 mV, so 120 mV lies near code 11 at every corner.
+     - ``trim``: midscale trip 154.1 / 153.6 / 154.6 mV, code 6 from the model at the three
+       corners (5 to 8 across the samples), trip after trim 119.6 / 117.6 / 121.6 mV. The zero
+       of R4-1 raised the midscale trip from 136.1 / 135.9 / 136.6 mV (code 11, CI run of
+       f732abb), because the sensed current now decays sooner and the node charge reads about
+       94 fC against 82 fC (``doc/failures/zero_trip_shift.rst``). Five to eight codes (15 to
+       24 mV) stay below the trimmed code. ``model``: the model's step trip at codes 0 / 16 / 31
+       is 99.6 / 153.6 / 203.1 mV at tt against 98.5 / 154.3 / 204.2 mV on the transistors, and
+       ``trip_error_mv`` is 1.13 / 1.13 / 1.63 mV (row ``model_trip``, at most 3 mV). The range
+       reaches 98 to 204 mV at tt, so 120 mV lies near code 6 at every corner.
    * - B5
      - A linear trim search of 38 transients breaks CI's time budget.
      - serious
      - Each step is its own transient; a search brackets ±4 mV and halves to 0.25 mV.
-     - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. On the
-       extracted comparator and DAC a trim run takes 19 or 20 transients: 408 s at tt, 393 s at
-       ss_cold and 337 s at ff_hot on one core, and 265 to 407 s across the mismatch samples,
-       while the other benches of the run (the ``model`` bench among them) share the machine's
-       8 cores. The model's block runs take 33 to 61 s of it. Alone on the machine, ``python3 -m
-       narsen.trim --corner ss_cold --seed 3`` took 325 s (166 s for 17 step transients, 33 s
-       for the model's block runs, 122 s for the release triangle in two attempts). That is
-       over the plan's 4 minutes and stands in ``signoff/pending``. In the CI run of facfe09, before the model, the same
-       run took 244 s at tt and 237 s at ss_cold. Schematic (070e532): 19 to 21 transients,
-       179 s at tt and 228 s at ss_cold. Revision dac3d16 ends each step run once its outcome
-       is known, runs the release triangle slowly only in windows found by a fast pass and
-       brackets the node charge from its first run (``doc/failures/trim_run_time.rst``). On
-       the extracted comparator and DAC a trim run then takes 21 or 22 transients and 129 to
-       147 s under ``signoff sim`` at tt and its three temperatures, and 143 s at ss_cold with
-       seed 3, with the figures of revision 9559687. A CI run has yet to confirm the time.
+     - Unit test ``test_search`` finds 117.3 mV within 0.5 mV from either side. Each step run
+       now ends once its outcome is known, the release triangle runs slowly only in windows
+       found by a fast pass, and the node charge is bracketed from its first run
+       (``doc/failures/trim_run_time.rst``). In the CI run of cc82787, on the extracted
+       comparator and DAC, a trim run takes 20 transients: 121 s at tt, 141 s at ss_cold and
+       122 s at ff_hot on one core, and 119 to 143 s across the mismatch samples and the
+       temperature runs, while the other benches of the run share the machine's 8 cores. The
+       model's block runs take 25 to 30 s of it. The whole ``.ci/run`` took 13.0 minutes. In
+       the CI run of f732abb the same run took 265 to 408 s (19 or 20 transients), and alone on
+       the machine ``python3 -m narsen.trim --corner ss_cold --seed 3`` took 325 s; on revision
+       dac3d16 that command took 143 s. Schematic (070e532): 19 to 21 transients, 179 s at tt
+       and 228 s at ss_cold.
    * - O1
      - A simple OTA cannot reach the string pMOS gate, and IREF settles near 10 uA.
      - serious
      - Symmetrical OTA with a pMOS pair and a pMOS output mirror, start-up kick on PBIAS.
      - ``startup``: IREF 2.000 / 1.831 / 2.188 uA (0.6 V over the string at each corner),
-       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.07 / 1.07 / 1.15 us (schematic:
-       1.05 / 0.66 / 1.13 us), ``iref_pm_deg`` 79.4 / 77.2 / 81.8 deg.
+       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.07 / 1.19 / 1.17 us (schematic,
+       070e532: 1.05 / 0.66 / 1.13 us), ``iref_pm_deg`` 80.9 / 79.0 / 82.9 deg.
    * - O2
      - FB steps about 30 mV at the edge (the fault of B1).
      - serious
@@ -127,9 +127,9 @@ the Python model says so; its parameters come from block runs of the same netlis
      - minor
      - The branches are counted in the block table. The core takes one supply pin per leaf,
        which the top cell ties, so ``function`` feeds each leaf through its own probe.
-     - ``function``: ``idd_ua`` 25.7 / 23.9 / 28.0 uA (tt / ss_cold / ff_hot). At tt the leaves
+     - ``function``: ``idd_ua`` 25.6 / 23.7 / 28.0 uA (tt / ss_cold / ff_hot). At tt the leaves
        draw 3.10 uA (narsen_iref), 4.00 uA (narsen_ea), 4.10 uA (narsen_out), 12.09 uA
-       (narsen_cmp), 0.71 uA (narsen_trim) and 1.74 uA (narsen_start).
+       (narsen_cmp), 0.71 uA (narsen_trim) and 1.63 uA (narsen_start).
    * - L1
      - As O1, found at every corner.
      - serious
@@ -140,7 +140,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - serious
      - Slow current triangle into CTRL with the loop closed, 0.5 uA/ms through each threshold.
      - Unit test: 0.25 from a synthetic 2.0 uA rise and 0.5 uA fall, failure with the edges
-       swapped. ``trim``: ``release_ratio`` 0.2546 / 0.2556 / 0.2534 (schematic: 0.2549 /
+       swapped. ``trim``: ``release_ratio`` 0.2553 / 0.2565 / 0.2540 (schematic, 070e532: 0.2549 /
        0.2559 / 0.2537).
    * - L3
      - Sink and replica see different drain voltages, and the trip moves with load.
@@ -150,7 +150,7 @@ the Python model says so; its parameters come from block runs of the same netlis
        near 0.8 V. CTRL is moved by a DC offset in the bench power stage (R3-8).
      - ``ctrl_range`` (own row ``ctrl_range_trip``, at most 3 mV): the static trip moves -2.31 /
        -2.54 / -1.87 mV with CTRL at its floor and +0.45 / +0.24 / +0.69 mV at 1.4 V. The
-       release ratio reads 0.238 / 0.236 / 0.242 at the floor and 0.258 / 0.257 / 0.258 at
+       release ratio reads 0.237 / 0.234 / 0.240 at the floor and 0.259 / 0.259 / 0.259 at
        1.4 V.
    * - L4
      - A static model misses the step-measured trip by the dynamic shift.
@@ -177,7 +177,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - The follower gate runs out of room at ss_cold on a 200 mV undershoot.
      - minor
      - CTRL near 1.1 V at tt, so an undershoot lifts it by about 80 mV.
-     - ``function``: gate 0.71 V below VDD at ss_cold. FB is within 0.29 to 0.33 mV of its
+     - ``function``: gate 0.71 V below VDD at ss_cold. FB is within 0.01 to 0.08 mV of its
        value 1 us after the falling edge of the 200 mV step at the three corners.
    * - R2-1
      - Idle core (divider only, 47 nF): a 60 mV step winds CTRL down until M10 starves, and
@@ -185,8 +185,8 @@ the Python model says so; its parameters come from block runs of the same netlis
      - serious
      - A clamp in ``narsen_out`` pulls the amplifier output down once CTRL falls to 0.45 V
        (fifteen R1 units from a PBIAS unit).
-     - ``idle`` (own row ``no_trip_60mv_idle``): no OVP edge, CTRL at least 0.431 / 0.432 /
-       0.429 V. A copy with the clamp's output device disconnected, run once at tt, let CTRL
+     - ``idle`` (own row ``no_trip_60mv_idle``): no OVP edge, CTRL at least 0.433 / 0.435 /
+       0.410 V. A copy with the clamp's output device disconnected, run once at tt, let CTRL
        fall to 0 V and latched OVP high, so the case held for the plan.
    * - R3-1
      - OVP is high while VDD ramps (0.66 to 1.4 V on a 10 us ramp, 0.98 to 2.52 V on 1 us, two
@@ -207,7 +207,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - ``trim`` prints VDS less vdss at the rising threshold, on the extracted devices: XM10A
        0.97 / 1.09 / 0.81 V, XM11A 0.55 / 0.62 / 0.44 V, XM11C 0.33 / 0.12 / 0.56 V, XM7A 0.76 /
        0.85 / 0.64 V, XM8A 0.82 / 0.91 / 0.67 V, XM8C 0.78 / 0.61 / 0.93 V (tt / ss_cold /
-       ff_hot), and XM11C 0.31 to 0.48 V across the mismatch samples. Schematic (070e532): XM10A
+       ff_hot), and XM11C 0.32 to 0.35 V across the mismatch samples. Schematic (070e532): XM10A
        0.97 / 1.09 / 0.81 V, XM11A 0.57 / 0.65 / 0.46 V, XM7A 0.76 / 0.86 / 0.64 V, XM8A 0.80 /
        0.89 / 0.66 V. One ``signoff sim signoff/narsen.toml trim --corner ss_cold --schematic``
        run gave XM11C 0.29 V and XM8C 0.42 V, against 0.12 and 0.61 V extracted: the two
@@ -222,11 +222,13 @@ the Python model says so; its parameters come from block runs of the same netlis
      - A pull-down on CTRL in ``narsen_out``: a quarter-size replica follower from the same
        gate runs into its own 75 nA sink and sets LEVEL, where CTRL would sit with the
        follower at 0.3 uA. A pMOS pair mirrors the excess of CTRL over LEVEL eight times onto
-       CTRL. The replica runs from VDD, so it takes none of CINT's current.
-     - ``overshoot`` (own rows): rail rise after a 400 mV step 19.3 / 19.6 / 19.8 mV (at most 50),
-       rail back within 3 mV of 1.2 V 12.9 / 12.8 / 12.6 us after a 10 to 5 mA release (at most
+       CTRL (eight copies of XND since R4-4). The replica runs from VDD, so it takes none of
+       CINT's current.
+     - ``overshoot`` (own rows): rail rise after a 400 mV step 8.2 / 9.4 / 6.7 mV (at most 50),
+       rail back within 3 mV of 1.2 V 8.7 / 10.5 / 8.4 us after a 10 to 5 mA release (at most
        20). The pull-down carries under 0.1 nA in regulation at every corner, and ``signoff
-       sim`` of ``trim`` at tt gave the same trip, ratio and delay with and without it.
+       sim`` of ``trim`` at tt gave the same trip, ratio and delay with and without it. With
+       the zero of R4-1 the 400 mV rise fell from 19.3 / 19.6 / 19.8 mV (CI run of f732abb).
    * - R3-4
      - With VREF late the reference loop sits weakly on, the kick never fires, and the rail
        overshoots to 1.55 / 1.39 / 1.83 V.
@@ -234,11 +236,12 @@ the Python model says so; its parameters come from block runs of the same netlis
      - The kick on PBIAS senses the OTA's reference side only and runs through an nMOS whose
        gate is VREF, so it fires only while VREF is present and the loop is not. Until the
        reference loop runs, HOLD holds the follower gate low and disables the clamp, then
-       releases into a soft start: 0.25 uA into 5 pF lifts SS at about 50 mV/us, and a
-       second input beside XM2 lets the lower of VREF and SS lead the amplifier.
+       releases into a soft start: about 0.17 uA into 5 pF lifts SS at about 33 mV/us (see
+       R4-3), and a second input beside XM2 lets the lower of VREF and SS lead the amplifier.
      - ``startup`` (own rows ``startup_late_ref_1us`` and ``startup_late_ref_10us``, at most
        60 mV): with VREF 20 us after the supply, rising in 1 us and in 10 us, the rail peaks
-       39.7 / 38.7 / 32.9 (1 us) and 39.7 / 38.7 / 32.5 (10 us) mV over 1.2 V.
+       12.0 / 11.7 / 12.7 (1 us) and 12.3 / 11.7 / 13.0 (10 us) mV over 1.2 V, against 39.7 /
+       38.7 / 32.9 and 39.7 / 38.7 / 32.5 mV before R4-1 and R4-3 (CI run of f732abb).
    * - R3-5
      - On a 1 ms ramp OVP's second window (1.81 to 2.05 V at tt) outlives the reference
        current, because the I1 and I2 legs have no headroom yet.
@@ -264,10 +267,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - The bench power stage takes a DC offset in series with the driver gate (parameter
        ``offset``, 0 by default), and ``ctrl_range`` moves CTRL from its floor to 1.4 V at
        120 Ohm and reads the static trip from the slow current triangle.
-     - As L3. The step trip at 60 / 120 / 240 Ohm reads 121.1 / 120.6 / 119.9 mV at tt, 130.6 /
-       120.1 / 119.4 mV at ss_cold and 121.4 / 120.6 / 119.6 mV at ff_hot. The 60 Ohm figure at
-       ss_cold lies 1.4 mV inside the window (schematic: 133.4 mV, above it), and its 10.5 mV
-       rise over the 120 Ohm trip is listed in ``signoff/pending``, not analysed.
+     - As L3. The step trip across loads is R4-5.
    * - R3-9
      - Neither headroom route fits: sinks at gm/ID 8 under a cascode need 0.49 to 0.54 V at
        ff_hot, above the 0.43 V floor and idle CTRL.
@@ -281,6 +281,37 @@ the Python model says so; its parameters come from block runs of the same netlis
      - minor
      - As R3-4: the kick needs VREF on its gate.
      - As R3-4.
+   * - R4-1
+     - The regulation loop is unstable at light load: 72.8 deg at 120 Ohm, 20.6 at 600 Ohm, 9.3
+       at 1.2 kOhm, -3.3 at 10 kOhm and -0.8 at idle with 47 nF at tt, and a 60 mV step at
+       10 kOhm rings between 1.07 and 1.35 V with OVP firing each cycle.
+     - serious
+     - A zero in series with CINT in ``narsen_ea``: 150 kOhm of rppd with a 4/1 um pMOS across
+       it, whose gate sits on VSS and whose source and body sit at CTRL. CTRL rises with the
+       load, so the zero is about 62 kOhm at idle, 50 kOhm at 10 kOhm, 33 kOhm at 1.2 kOhm and
+       9 kOhm at 120 Ohm at tt. A fixed zero cannot serve (review trial: the FB hold broke at
+       every corner), and the pMOS keeps the 120 Ohm crossover near 90 kHz.
+     - ``loop_loads`` (own rows, 4.7 nF): 93.0 / - / 94.2 deg at 60 Ohm, 95.8 / 95.2 / 97.8 deg at
+       120 Ohm, 74.0 / 75.5 / 71.6 deg at 1.2 kOhm, 65.0 / 66.4 / 63.9 deg at 10 kOhm (at least
+       55), 52.3 / 52.0 / 50.9 deg at idle (at least 45). At idle with 47 nF it holds 19.4 /
+       19.2 / 18.6 deg against 45: three recorded attempts failed
+       (``doc/failures/idle_47n_margin.rst``) and the row stands in ``signoff/pending``. At
+       60 Ohm at ss_cold the bench power stage cannot carry the load
+       (``doc/failures/heavy_load_supply_range.rst``), also pending. ``light_step`` (own rows):
+       a 60 mV step at 10 kOhm raises no OVP edge and the rail settles within 3 mV in 10.1 /
+       10.0 / 10.7 us (at most 50). ``loop`` keeps ``ea_pm_deg`` at 68.1 / 73.3 / 62.5 deg and
+       ``iref_pm_deg`` at 80.9 / 79.0 / 82.9 deg. Runs outside CI (schematic cells, decks under
+       ``build/``): 77.7 to 80.6 deg at 600 Ohm, 66.0 to 70.4 deg at 3 kOhm and 58.7 to
+       60.0 deg at 100 kOhm with 4.7 nF, and 44.2 to 47.5 deg at 120 Ohm, 41.6 to 45.6 deg at
+       1.2 kOhm and 40.2 to 40.6 deg at 10 kOhm with 47 nF; the crossings ss at 3.6 V, ff at
+       3.0 V, ss at 105 C and ff at -20 C gave 50.2 to 54.3 deg at idle and at least 63.6 deg
+       from 60 Ohm to 10 kOhm (``signoff sim`` of ``loop_loads``).
+   * - R4-2
+     - A slow over-voltage is not reported: the rail climbs to 1.92 V under forced current and
+       OVP stays low.
+     - serious
+     - The static comparator on taps of R2, ORed into OVP. Not built yet.
+     - Listed as ``static_comparator`` in ``signoff/pending``.
    * - R4-3
      - On a 100 us supply ramp the rail overshoots, because the soft start ends while VDD is
        still near 2.1 V and the amplifier winds up against the follower gate's ceiling:
@@ -292,20 +323,68 @@ the Python model says so; its parameters come from block runs of the same netlis
        0.5 uA sink draws SS down, so SS stays near FB. SS rises at about 33 mV/us while it leads
        the amplifier and at about 250 mV/us once it passes 0.74 to 0.92 V, so OVP is released
        as early as before (``doc/failures/startup_slow_ramp_overshoot.rst``).
-     - ``signoff sim`` runs of revision 4d6b1c7 (own rows ``startup_ramp_1us``,
-       ``startup_ramp_100us``, ``startup_ramp_1ms``, ``startup_vref_first``,
-       ``startup_ovp_100us`` and ``startup_ovp_vref_first``): rail peak over 1.2 V on a 1 us
-       ramp 11.96 / 11.72 / 12.59 mV, on a 100 us ramp 15.80 / 16.73 / 13.68 mV, on a 1 ms
-       ramp 3.61 / 3.67 / 7.32 mV, with VREF 20 us ahead of a 10 us ramp 12.13 / 11.69 /
-       12.86 mV, no OVP edge. At ss, 3.0 V and 105 C, ff, 3.6 V and -20 C, and ff, 3.0 V and
-       105 C the peaks are at most 24.8 mV. ``loop`` converges into regulation at the three
-       corners.
+     - Own rows ``startup_ramp_1us``, ``startup_ramp_100us``, ``startup_ramp_1ms``,
+       ``startup_vref_first``, ``startup_ovp_100us`` and ``startup_ovp_vref_first``: rail peak
+       over 1.2 V on a 1 us ramp 12.0 / 11.7 / 12.6 mV, on a 100 us ramp 15.8 / 16.7 / 13.7 mV,
+       on a 1 ms ramp 3.8 / 3.7 / 7.6 mV, with VREF 20 us ahead of a 10 us ramp 12.1 / 11.7 /
+       12.9 mV, no OVP edge. ``signoff sim`` runs of revision 4d6b1c7 at ss, 3.0 V and 105 C,
+       ff, 3.6 V and -20 C, and ff, 3.0 V and 105 C gave peaks of at most 24.8 mV. The DC
+       operating point at ss, 27 C and 3.3 V no longer converges without a nodeset on the rail
+       (``doc/failures/trim_operating_point_ss.rst``, ``operating_point_margin`` in
+       ``signoff/pending``).
+   * - R4-4
+     - A 600 mV step drives the rail the wrong way: 76 mV at ss_cold, because the pull-down's
+       8 uA beyond the sink run out.
+     - minor
+     - XPD is now eight copies of XND: one 8/1 um device gave only 4.5 times XND's current, so
+       the pull-down's real ceiling was about 4.2 uA (``doc/failures/pull_down_reach.rst``). A
+       boost that fed the excess back to the pair's tail was tried and taken out, because its
+       positive loop broke the DC operating point at ss, -20 C and 3.3 V.
+     - ``overshoot`` (own rows ``overshoot_step600_rise`` and ``overshoot_step600_release``): the
+       rail rises 20.6 / 21.3 / 19.9 mV after a 600 mV step (at most 50), the pull-down peaks
+       at 6.3 / 5.9 / 6.6 uA, and OVP is low again after the step has gone. A sweep of the step
+       height with the boost in place (``signoff sim``, revision bdb0c2c) gave 0.5 to 0.6, 1.8
+       to 2.0, 6.7 to 9.6, 14.0 to 16.0 and 20.1 to 21.4 mV at 200, 300, 400, 500 and 600 mV at
+       the three corners, with the pull-down under 8 uA at every height.
+   * - R4-5
+     - With the code held from 120 Ohm, the step trip at 60 Ohm read 130.6 mV at ss_cold, 1.4 mV
+       inside the window.
+     - minor
+     - The zero of R4-1 changes the loop's speed at every load, and one pMOS keeps the dynamic
+       shift alike from 60 Ohm to 1.2 kOhm. A second pMOS that cut the zero at full load brought
+       the midscale trip back to 137 mV but would have lifted the 1.2 kOhm trip about 12 mV
+       above the 120 Ohm one, so it was not kept (``doc/failures/zero_trip_shift.rst``).
+     - ``ctrl_range`` (own rows ``step_trip_60ohm``, ``step_trip_120ohm`` and ``step_trip_1k2``,
+       108 to 132 mV): 113.9 / 119.6 / 124.1 mV at tt, - / 117.6 / 124.9 mV at ss_cold and
+       115.9 / 121.6 / 121.9 mV at ff_hot (60 / 120 / 1200 Ohm). At 60 Ohm at ss_cold the rail
+       sits at 1.183 V, out of regulation, so no trip is taken (R4-1, pending).
+   * - R4-6
+     - The zero's step drives CTRL onto its clamp at light load (42 mV of room at ff_hot idle),
+       so FB is no longer held and the dynamic trip moves up.
+     - serious
+     - The zero is sized so that the step-trip rows hold from 60 Ohm to 1.2 kOhm. At idle the
+       margin row is 45 deg, and an over-voltage at idle is to be reported by the static
+       comparator (not built yet, ``static_comparator`` in ``signoff/pending``).
+     - ``loop_loads`` prints CTRL's room above the clamp and its step at a 132 mV overshoot:
+       room 1131 / 728 / 311 mV and step 52 / 40 / 86 mV at 60 Ohm / 120 Ohm / 1.2 kOhm at tt,
+       and at ff_hot 1007 / 599 / 155 mV and 58 / 43 / 110 mV. FB peaks 22 to 41 mV at the edge
+       and stays within 2.9 mV of its level from 300 ns on at every load and corner. At
+       1.2 kOhm at ff_hot the step is more than the small-signal 40 kOhm times 2.2 uA, because
+       the pMOS saturates as CTRL falls, and 45 mV of room is left, less than the plan's
+       RZ × 2.4 uA + 50 mV; the step trip there reads 121.9 mV (R4-5).
+   * - R4-7 to R4-10
+     - Faults in the rules of the static comparator: a level taken from the reference
+       converter, OVP dropping out at the hand-over, a row of no OVP on a load release, and a
+       slow ramp read through FB's lag.
+     - serious (R4-10 minor)
+     - The static comparator's rules. Not built yet.
+     - Listed as ``static_comparator`` in ``signoff/pending``.
 
 Planted faults
 --------------
 
 Each planted fault is a slip that a designer could make, applied by signoff to a copy of the
-project, and the CI run of f732abb reported each caught.
+project, and the CI run of cc82787 reported each caught.
 
 .. list-table::
    :header-rows: 1

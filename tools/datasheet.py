@@ -44,6 +44,8 @@ def inputs(spec, config):
     paths = [spec / "values.csv", spec / "function/tt/function.raw", spec / "function/tt/run.sp",
              spec / "loop/tt/loop.raw", release / "out.raw", release / "run.sp",
              spec / "model/tt/trip_temps.csv"]
+    paths += [spec / bench / corner["name"] / log for corner in config["corners"]
+              for bench, log in (("loop_loads", "run.log"), ("ctrl_range", "command.log"))]
     paths += [spec / "model" / corner["name"] / "trip_codes.csv" for corner in config["corners"]]
     paths += [ROOT / gds for gds in config["drawn"].values()]
     return paths
@@ -334,36 +336,48 @@ def loop_gain(spec, config, run, out):
     return save(figure, out / "loop.png")
 
 
-LOAD_ROWS = (("loop_pm_60ohm", 60), ("loop_pm_120ohm", 120), ("loop_pm_1k2", 1.2e3),
-             ("loop_pm_10k", 10e3), ("loop_pm_idle", 1e6))
-STEP_ROWS = (("step_trip_60ohm", 60), ("step_trip_120ohm", 120), ("step_trip_1k2", 1.2e3))
+LOADS = (("60ohm", 60), ("120ohm", 120), ("1k2", 1.2e3), ("10k", 10e3), ("idle", 1e6))
+STEP_LOADS = (("60ohm", 60), ("120ohm", 120), ("1200ohm", 1.2e3))
+FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.I)
 
 
-def corner_values(values, name):
-    """A row's value at each corner, without mismatch samples or swept places."""
-    return {record["where"]: record["value"] for record in values.get(name, [])
-            if " " not in record["where"]}
+def bench_figures(spec, bench, corner):
+    """Figures that a bench printed at a corner, from its deck's or its command's log.
+
+    A row with a corner that printed no figure is left out of values.csv as a whole, so the
+    curves against load read the benches' own logs.
+    """
+    folder = spec / bench / corner
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder}: no run.log or command.log")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
-def against_load(axis, values, config, rows, **style):
-    """One line a corner through the rows' values against the load."""
+def against_load(axis, spec, config, bench, pattern, loads, **style):
+    """One line a corner through a bench's figures against the load; a missing figure is a gap."""
     for corner in (corner["name"] for corner in config["corners"]):
-        points = [(load, corner_values(values, name).get(corner)) for name, load in rows]
-        points = [(load, value) for load, value in points if value is not None]
+        figures = bench_figures(spec, bench, corner)
+        points = [(load, figures[pattern.format(name)]) for name, load in loads
+                  if pattern.format(name) in figures]
         if points:
             axis.semilogx(*zip(*points), "o-", color=COLOURS.get(corner), label=corner, **style)
 
 
-def margin_loads(values, config, run, out):
-    for name, _ in LOAD_ROWS + (("loop_pm_idle_47n", 0),):
-        if name not in values:
-            raise DatasheetError(f"values.csv: no {name} rows")
+def margin_loads(spec, config, run, out):
     figure, (axis,) = new_figure()
-    against_load(axis, values, config, LOAD_ROWS, lw=1, ms=5)
+    against_load(axis, spec, config, "loop_loads", "pm_{}_deg", LOADS, lw=1, ms=5)
     for corner in (corner["name"] for corner in config["corners"]):
-        value = corner_values(values, "loop_pm_idle_47n").get(corner)
-        if value is not None:
-            axis.semilogx([1e6], [value], "s", color=COLOURS.get(corner), mfc="none", ms=7)
+        value = bench_figures(spec, "loop_loads", corner).get("pm_idle_47n_deg")
+        if value is None:
+            raise DatasheetError(f"loop_loads at {corner}: no pm_idle_47n_deg")
+        axis.semilogx([1e6], [value], "s", color=COLOURS.get(corner), mfc="none", ms=7)
     axis.axhline(55, color="0.5", lw=0.8, ls="--")
     axis.axhline(45, color="0.5", lw=0.8, ls=":")
     axis.set_xlabel("load (Ohm), idle plotted at 1 MOhm")
@@ -376,14 +390,11 @@ def margin_loads(values, config, run, out):
     return save(figure, out / "margin_loads.png")
 
 
-def trip_loads(values, config, run, out):
-    for name, _ in STEP_ROWS:
-        if name not in values:
-            raise DatasheetError(f"values.csv: no {name} rows")
+def trip_loads(spec, config, run, out):
     figure, (axis,) = new_figure()
     window = next(row for row in config["specification"] if row["name"] == "trip")
     axis.axhspan(window["min"], window["max"], color="0.9", label="trip window after trim")
-    against_load(axis, values, config, STEP_ROWS, lw=1, ms=5)
+    against_load(axis, spec, config, "ctrl_range", "step_trip_{}_mv", STEP_LOADS, lw=1, ms=5)
     axis.set_xlabel("load (Ohm)")
     axis.set_ylabel("step trip after trim (mV)")
     axis.grid(alpha=0.3, which="both")
@@ -566,8 +577,8 @@ def main():
         function_wave(spec, config, run, out)
         release_triangle(spec, config, run, out)
         loop_gain(spec, config, run, out)
-        margin_loads(values, config, run, out)
-        trip_loads(values, config, run, out)
+        margin_loads(spec, config, run, out)
+        trip_loads(spec, config, run, out)
         with tempfile.TemporaryDirectory() as scratch:
             for cell, gds in config["drawn"].items():
                 layout_picture(cell, ROOT / gds, run, out, Path(scratch))

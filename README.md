@@ -35,50 +35,60 @@ Narsen has no logic block: the trim code is held at the five TRIM pins by the ch
 
 ## Results
 
-The figures below come from the CI run of revision f732abb (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF PASS for the whole circuit and for each drawn block. `signoff/pending` holds the analyses that no row covers yet. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
+The figures below come from the CI run of revision cc82787 (`.ci/run` in a fresh clone) on 2026-12-25. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF OPEN for the whole circuit, with three open rows that stand in `signoff/pending` (below), and SIGNOFF PASS for each drawn block. Every row of the specification is met. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Rising trip after trim | 108 to 132 mV | 120.6 mV | 120.1 mV | 120.6 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.255 | 0.256 | 0.253 |
-| Delay from a 200 mV step | at most 500 ns | 127 ns | 128 ns | 130 ns |
+| Rising trip after trim | 108 to 132 mV | 119.6 mV | 117.6 mV | 121.6 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.255 | 0.257 | 0.254 |
+| Delay from a 200 mV step | at most 500 ns | 116 ns | 117 ns | 121 ns |
 | OVP edges for a 60 mV step | 0 | 0 | 0 | 0 |
 | Function (regulates, ignores 60 mV, trips on 200 mV, releases) | 1 | 1 | 1 | 1 |
-| Supply current in regulation | at most 35 uA at tt | 25.7 uA | 23.9 uA | 28.0 uA |
-| Regulation loop phase margin | at least 55 deg | 72.8 deg at 84 kHz | 76.3 deg at 69 kHz | 69.5 deg at 99 kHz |
-| Phase margin at the amplifier input | at least 55 deg | 67.9 deg at 8.4 MHz | 74.5 deg at 8.6 MHz | 60.1 deg at 7.5 MHz |
-| Reference-current loop phase margin | at least 55 deg | 79.4 deg | 77.2 deg | 81.8 deg |
-| FB held within 3 mV after a 200 mV step | at least 2 us | 3.45 us | 5.0 us | 2.90 us |
-| Reference current settled after the ramp | at most 50 us | 1.07 us | 1.07 us | 1.15 us |
-| Trip at midscale before trim (reported) | none | 136.1 mV | 135.9 mV | 136.6 mV |
-| Model trip against the transistors | within 3 mV | 0.625 mV | 0.375 mV | 0.625 mV |
+| Supply current in regulation | at most 35 uA at tt | 25.6 uA | 23.7 uA | 28.0 uA |
+| Regulation loop phase margin (120 Ohm) | at least 55 deg | 95.8 deg at 92 kHz | 95.2 deg at 73 kHz | 97.8 deg at 115 kHz |
+| Phase margin at the amplifier input | at least 55 deg | 68.1 deg at 6.6 MHz | 73.3 deg at 6.9 MHz | 62.5 deg at 5.7 MHz |
+| Reference-current loop phase margin | at least 55 deg | 80.9 deg | 79.0 deg | 82.9 deg |
+| FB held within 3 mV after a 200 mV step | at least 2 us | 5.0 us | 5.0 us | 5.0 us |
+| Reference current settled after the ramp | at most 50 us | 1.07 us | 1.19 us | 1.17 us |
+| Trip at midscale before trim (reported) | none | 154.1 mV | 153.6 mV | 154.6 mV |
+| Model trip against the transistors | within 3 mV | 1.13 mV | 1.13 mV | 1.63 mV |
 
-The project's own rows, from the same run:
+The regulation loop across loads, with 4.7 nF on the rail unless the row says otherwise, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| No OVP for a 60 mV step at idle load | 0 | 0 | 0 | 0 |
+| Phase margin at 60 Ohm | at least 55 deg | 93.0 deg at 47 kHz | no regulation | 94.2 deg at 58 kHz |
+| Phase margin at 120 Ohm | at least 55 deg | 95.8 deg at 92 kHz | 95.2 deg at 73 kHz | 97.8 deg at 115 kHz |
+| Phase margin at 1.2 kOhm | at least 55 deg | 74.0 deg at 319 kHz | 75.5 deg at 283 kHz | 71.6 deg at 350 kHz |
+| Phase margin at 10 kOhm | at least 55 deg | 65.0 deg at 224 kHz | 66.4 deg at 220 kHz | 63.9 deg at 204 kHz |
+| Phase margin at idle (1 MOhm) | at least 45 deg | 52.3 deg at 46 kHz | 52.0 deg at 47 kHz | 50.9 deg at 37 kHz |
+| Phase margin at idle with 47 nF | at least 45 deg | 19.4 deg | 19.2 deg | 18.6 deg |
+| OVP edges for a 60 mV step at 10 kOhm | 0 | 0 | 0 | 0 |
+| Rail within 3 mV after a 60 mV step at 10 kOhm | at most 50 us | 10.1 us | 10.0 us | 10.7 us |
+| Step trip after trim at 60 Ohm | 108 to 132 mV | 113.9 mV | no regulation | 115.9 mV |
+| Step trip after trim at 120 Ohm | 108 to 132 mV | 119.6 mV | 117.6 mV | 121.6 mV |
+| Step trip after trim at 1.2 kOhm | 108 to 132 mV | 124.1 mV | 124.9 mV | 121.9 mV |
+
+CTRL sits 1131 / 728 / 311 mV above the clamp level at 60 Ohm, 120 Ohm and 1.2 kOhm at tt (155 mV at 1.2 kOhm at ff_hot), and a 132 mV overshoot steps it down by 52 / 40 / 86 mV (110 mV at 1.2 kOhm at ff_hot). FB peaks 22 to 41 mV at that edge and is back within 2.9 mV of its level from 300 ns after it at every load and corner (`loop_loads`).
+
+The project's other rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| No OVP for a 60 mV step at idle load with 47 nF | 0 | 0 | 0 | 0 |
 | Clamp current in idle regulation | at most 10 nA | 0.00002 nA | 0.00000004 nA | 0.063 nA |
 | Static trip shift with CTRL at its floor or at 1.4 V | at most 3 mV | 2.31 mV | 2.54 mV | 1.87 mV |
-| Rail rise after a 400 mV step | at most 50 mV | 19.3 mV | 19.6 mV | 19.8 mV |
-| Rail back within 3 mV after a 10 to 5 mA release | at most 20 us | 12.9 us | 12.8 us | 12.6 us |
-| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.9 mV |
-| Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 39.7 mV | 38.7 mV | 32.5 mV |
-| OVP edges on a 1 us supply ramp | 0 | 0 | 0 | 0 |
-| OVP edges on a 1 ms supply ramp | 0 | 0 | 0 | 0 |
-
-The start-up rows on slow supply ramps came after that run, together with the start-up sequencer that holds the soft start back while the output stage sits at its ceiling. The figures below come from single `signoff sim` runs of revision 4d6b1c7, with the comparator and the DAC extracted and the other leaves from their schematics. With the reference first, VREF rises 20 us before a supply ramp of 10 us.
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Rail peak over 1.2 V, supply rising in 1 us | -30 to 60 mV | 11.96 mV | 11.72 mV | 12.59 mV |
-| Rail peak over 1.2 V, supply rising in 100 us | -30 to 60 mV | 15.80 mV | 16.73 mV | 13.68 mV |
-| Rail peak over 1.2 V, supply rising in 1 ms | -30 to 60 mV | 3.61 mV | 3.67 mV | 7.32 mV |
-| Rail peak over 1.2 V, VREF ahead of the supply | -30 to 60 mV | 12.13 mV | 11.69 mV | 12.86 mV |
-| OVP edges on a 100 us supply ramp | 0 | 0 | 0 | 0 |
-| OVP edges with VREF ahead of the supply | 0 | 0 | 0 | 0 |
-
-At ss with 3.0 V and 105 C, ff with 3.6 V and -20 C, and ff with 3.0 V and 105 C the rail peaks at most 6.19, 24.80 and 13.58 mV over 1.2 V in these cases and in the late-reference ones, with no OVP edge. In the same runs the late-reference peaks fell to 11.72 to 13.01 mV, `settle_us` stayed at 1.07 / 1.19 / 1.17 us, the decks that start from the operating point (`loop`, `hold`, `idle`, `overshoot`) converged into regulation at the three corners without ngspice's transient operating point, `function` passed, and `narsen_start` drew 1.63 / 1.76 / 1.80 uA in the `function` window (tt / ss_cold / ff_hot).
+| Rail rise after a 400 mV step | at most 50 mV | 8.2 mV | 9.4 mV | 6.7 mV |
+| Rail rise after a 600 mV step | at most 50 mV | 20.6 mV | 21.3 mV | 19.9 mV |
+| OVP high after the 600 mV step has gone | 0 | 0 | 0 | 0 |
+| Rail back within 3 mV after a 10 to 5 mA release | at most 20 us | 8.7 us | 10.5 us | 8.4 us |
+| Rail peak over 1.2 V, supply rising in 1 us | -30 to 60 mV | 12.0 mV | 11.7 mV | 12.6 mV |
+| Rail peak over 1.2 V, supply rising in 100 us | -30 to 60 mV | 15.8 mV | 16.7 mV | 13.7 mV |
+| Rail peak over 1.2 V, supply rising in 1 ms | -30 to 60 mV | 3.8 mV | 3.7 mV | 7.6 mV |
+| Rail peak over 1.2 V, VREF 20 us before the supply | -30 to 60 mV | 12.1 mV | 11.7 mV | 12.9 mV |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 12.0 mV | 11.7 mV | 12.7 mV |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 12.3 mV | 11.7 mV | 13.0 mV |
+| OVP edges on 1 us, 100 us and 1 ms supply ramps and with VREF first | 0 | 0 | 0 | 0 |
 
 The drawn blocks' own rows, on their extracted netlists alone, from the same run:
 
@@ -87,19 +97,21 @@ The drawn blocks' own rows, on their extracted netlists alone, from the same run
 | Comparator delay from a 3.33 uA current step (`cmp_delay`) | at most 250 ns | 138.3 ns | 131.3 ns | 148.1 ns |
 | DAC current at codes 0 and 31 against its law (`trim_law`) | at most 0.5 LSB | 0.061 LSB | 0.050 LSB | 0.067 LSB |
 
-The comparator covers 5570 um2 and the DAC 7019 um2, as LVS measures them; each has zero DRC errors and an LVS match. FB leaves its 3 mV band at tt and ff_hot only at OVP's release, 3.45 and 2.90 us after the edge of the step, where it dips 3.08 and 3.37 mV for under 5 ns; on the all-schematic circuit the dip was 2.59 mV at ff_hot and the hold lasted the whole 5 us run (`doc/design_review.rst`, B1). In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 12.09 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.74 uA (`narsen_start`).
+The comparator covers 5570 um2 and the DAC 7019 um2, as LVS measures them; each has zero DRC errors and an LVS match. In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 12.09 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.63 uA (`narsen_start`).
 
 Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted, in the same CI run:
 
 | Row | Limit | Eight samples |
 |---|---|---|
-| Rising trip after trim | 108 to 132 mV | 117.9 to 120.6 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.226 to 0.282 |
-| Delay from a 200 mV step | at most 500 ns | 124.0 to 126.7 ns |
+| Rising trip after trim | 108 to 132 mV | 117.1 to 121.4 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.236 to 0.274 |
+| Delay from a 200 mV step | at most 500 ns | 114.0 to 117.4 ns |
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
-| Trip at midscale before trim (reported) | none | 131.9 to 143.6 mV |
+| Trip at midscale before trim (reported) | none | 148.4 to 158.4 mV |
 
-The production trim takes its code from the model: 11 at the three corners and 8 to 12 across the samples. The model's trip at codes 0, 16 and 31 is 85.8 / 136.2 / 182.9 mV at tt against 85.2 / 136.3 / 183.3 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.33 / 0.30 mV rms at the rail. A trim run took 19 or 20 transients and 265 to 408 s on one core (408 s at tt and 393 s at ss_cold), of which the model's block runs took 33 to 61 s, while the other benches of the run shared the machine's 8 cores. Alone on the machine, `python3 -m narsen.trim --corner ss_cold --seed 3` on the extracted cells took 325 s (code 12, trip after trim 121.4 mV). Both are over the plan's budget of 4 minutes, which stands in `signoff/pending`. The trip across temperature at typical process (a stretch row) is 119.6 to 121.1 mV. With the code held, the step trip at 60 Ohm reads 130.6 mV at ss_cold, 10.5 mV above the trip at 120 Ohm and 1.4 mV inside the window; this stands in `signoff/pending`.
+The zero in series with CINT lets the overshoot's sensed current decay sooner, so the comparator needs a larger step to gather its node charge (about 94 fC), and the midscale trip rose from about 136 mV to 154 mV. The production trim takes its code from the model: 6 at the three corners and 5 to 8 across the samples, which leaves five to eight codes (15 to 24 mV) below the trimmed code. The model's trip at codes 0, 16 and 31 is 99.6 / 153.6 / 203.1 mV at tt against 98.5 / 154.3 / 204.2 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.33 / 0.30 mV rms at the rail. A trim run took 20 transients and 119 to 143 s on one core while the other benches of the run shared the machine's 8 cores, within the plan's 4 minutes; the whole `.ci/run` took 13.0 minutes. The trip across temperature at typical process (a stretch row) is 118.9 to 120.4 mV.
+
+Three rows stay open in `signoff/pending`. The loop at idle with 47 nF holds 18.6 to 19.4 deg against 45 deg: between idle and 10 kOhm CTRL moves only 25 to 50 mV, so no zero that follows CTRL meets both loads, and three recorded attempts are in `doc/failures/idle_47n_margin.rst`. At 60 Ohm at ss_cold the bench power stage cannot carry 20 mA at 1.2 V from VIN = 1.62 V (the rail stays at 1.18 V with the follower gate at the supply), so the 60 Ohm margin and step trip have no figure there (`doc/failures/heavy_load_supply_range.rst`).
 
 ## Use
 
@@ -113,7 +125,7 @@ Run the tests (the two layouts, the unit tests, the rule script, then `signoff r
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 24.8 minutes on 8 cores.
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 13.0 minutes on 8 cores (CI run of cc82787).
 
 ## Layout
 
