@@ -8,7 +8,12 @@ the follower that drives CTRL gives up that current, and the comparator sets OVP
 the trimmed reference current I1 + I2. OVP falls again when the current drops below I1, because
 I2 is switched off while OVP is high. With R1 = 60 kOhm the threshold is 0.6 V across five R1
 units scaled by the DAC, so it tracks the resistors. After trim the rising trip is 120 mV, and
-OVP rises within about 130 ns of a 200 mV step. The monitor draws about 26 uA from 3.3 V.
+OVP rises within about 120 ns of a 200 mV step. The monitor draws about 26 uA from 3.3 V.
+
+CINT reaches CTRL through a zero resistor, 150 kOhm of rppd that a pMOS with its gate on VSS
+shorts as CTRL rises with the load. The zero keeps the regulation loop stable at light load,
+where the rail pole falls below the crossover, and it nearly vanishes at full load, where FB
+must hold through an overshoot.
 
 Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor. The comparator and
 the trim DAC are drawn; the other four leaves are schematics. Narsen has no logic block and no
@@ -40,7 +45,10 @@ Supply VDD                     3.0 to 3.6 V
 Temperature                    -20 to 105 C
 Reference VREF                 0.6 V, driven through 1 kOhm in the benches
 Power stage (benches)          sg13_hv pMOS pass device from VIN (1.62 / 1.8 / 1.98 V),
-                               4.7 nF and 120 Ohm on the rail
+                               4.7 nF and 120 Ohm on the rail unless a row says otherwise
+Loads of the loop              60 Ohm to 10 kOhm and idle (1 MOhm beside the divider) with
+                               4.7 nF; 60 Ohm not at ss_cold, where the power stage cannot
+                               carry 20 mA
 Trim                           at 27 C and 3.3 V on each part, then held
 =============================  ==========================================================
 
@@ -52,7 +60,7 @@ Characteristics
 ---------------
 
 The table below holds every row of the specification and of the project, with its minimum,
-typical and maximum over the corners and samples of the CI run of f732abb. In that run every
+typical and maximum over the corners and samples of the CI run of cc82787. In that run every
 whole-circuit bench simulates the comparator ``narsen_cmp`` and the DAC ``narsen_trim`` from the
 extraction of their layouts (transistors and wiring capacitance) and the other four leaves from
 their schematics with estimated wire loads. Signoff's own table calls these figures "on the
@@ -64,7 +72,7 @@ Python model with those transistors.
 Curves
 ------
 
-Each figure is drawn by ``make datasheet`` from the files of the CI run of f732abb, and its caption
+Each figure is drawn by ``make datasheet`` from the files of the CI run of cc82787, and its caption
 names the run and the source of its figures.
 
 .. figure:: datasheet/trip_codes.png
@@ -89,6 +97,15 @@ names the run and the source of its figures.
 
    Gain and phase of the regulation loop at tt, broken in the SENSE wire.
 
+.. figure:: datasheet/margin_loads.png
+
+   Phase margin of the regulation loop against load at the three corners, with 4.7 nF and at
+   idle with 47 nF.
+
+.. figure:: datasheet/trip_loads.png
+
+   Step trip after trim against load at the three corners, the code trimmed at 120 Ohm.
+
 .. figure:: datasheet/layout_narsen_cmp.png
 
    Layout of the comparator ``narsen_cmp``.
@@ -96,6 +113,34 @@ names the run and the source of its figures.
 .. figure:: datasheet/layout_narsen_trim.png
 
    Layout of the trim DAC ``narsen_trim``.
+
+Regulation loop and loads
+-------------------------
+
+The loop is specified with 4.7 nF on the rail from 60 Ohm (20 mA) to 10 kOhm, with at least
+55 degrees of margin, and at idle (1 MOhm beside the divider) with at least 45 degrees, at
+every corner. At ss_cold the bench power stage cannot carry 60 Ohm: with VIN at 1.62 V and
+-20 C its driver runs into triode, the rail stays at 1.18 V with the follower gate at the
+supply, and no margin or step trip is taken there. With 47 nF the loop is not specified. At
+idle it holds only 18.6 to 19.4 degrees (a row that stands open), and runs outside CI on the
+schematic leaves gave 40 to 48 degrees at 120 Ohm, 1.2 kOhm and 10 kOhm. A 60 mV step at idle
+with 47 nF still raises no OVP edge, because the clamp catches CTRL and the loop rings down.
+
+================================  ==============  ==============  ==============
+Load, 4.7 nF                      tt              ss_cold         ff_hot
+================================  ==============  ==============  ==============
+60 Ohm                            93.0 deg        no regulation   94.2 deg
+120 Ohm                           95.8 deg        95.2 deg        97.8 deg
+1.2 kOhm                          74.0 deg        75.5 deg        71.6 deg
+10 kOhm                           65.0 deg        66.4 deg        63.9 deg
+idle (1 MOhm)                     52.3 deg        52.0 deg        50.9 deg
+================================  ==============  ==============  ==============
+
+The trim is taken at 120 Ohm, and the step trip with that code reads 113.9 to 124.9 mV from
+60 Ohm to 1.2 kOhm. At a 132 mV overshoot the zero steps CTRL down by 40 to 58 mV at 60 Ohm
+and 120 Ohm and by 70 to 110 mV at 1.2 kOhm, which leaves at least 45 mV above the clamp, and
+FB stays within 2.9 mV of its level from 300 ns after the edge. A 60 mV step at 10 kOhm
+settles within 3 mV in about 10 us with no OVP edge.
 
 Trim
 ----
@@ -112,6 +157,11 @@ pins. The production trim tool (``python3 -m narsen.trim``) does it in four step
 3. It programs the code whose model trip is nearest 120 mV.
 4. It checks that 117 mV does not trip and 123 mV does (one step either side).
 
+At the corner the ``trim`` bench then measures the release ratio on a slow current triangle
+into CTRL. A fast pass first finds both thresholds, and the triangle then crosses each at
+0.5 uA/ms inside a window around it. A trim run took 20 transients and 119 to 143 s on one
+core in the CI run of cc82787.
+
 A midscale trip that puts 120 mV outside the trim range stops the tool with a message and no
 code. One step of the DAC is 1/40 of the threshold, about 3 mV at the rail, and the range is
 0.6 to 1.375 times nominal. The ``trim`` bench runs the same tool under signoff and then holds
@@ -124,25 +174,25 @@ The Python model (``narsen/model.py``, described in ``doc/model.rst``) gives the
 every code, temperature and supply from block runs at the same corner: R1, IREF, the DAC's
 output at every code, the comparator's offset and node charge, and the loop's sensed-current
 response after a step. It adds to the static trip R1 · I_T the follower's lag and the node
-charge integrated against the decaying overshoot. The ``model`` bench of the CI run of f732abb
+charge integrated against the decaying overshoot. The ``model`` bench of the CI run of cc82787
 gave the figures below (comparator and DAC extracted, the other leaves schematic).
 
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss_cold     ff_hot
 ==============================================  ==========  ==========  ==========
-Model step trip at codes 0 / 16 / 31 (mV)       85.8 /      85.3 /      85.9 /
-                                                136.2 /     135.6 /     136.2 /
-                                                182.9       182.3       182.9
-Transistors' step trip at codes 0 / 16 / 31     85.2 /      84.9 /      85.3 /
-(mV)                                            136.3 /     135.7 /     136.4 /
-                                                183.3       182.6       183.2
-Largest difference (``model_trip``, at most     0.625       0.375       0.625
+Model step trip at codes 0 / 16 / 31 (mV)       99.6 /      97.6 /      101.8 /
+                                                153.6 /     151.4 /     156.0 /
+                                                203.1       200.7       205.4
+Transistors' step trip at codes 0 / 16 / 31     98.5 /      96.5 /      100.2 /
+(mV)                                            154.3 /     151.8 /     156.4 /
+                                                204.2       201.6       206.6
+Largest difference (``model_trip``, at most     1.125       1.125       1.625
 3 mV)
 Static trip at code 16, R1 · I_T (mV)           123.4       123.1       123.5
 DAC factor at codes 0 / 16 / 31                 0.614 /     0.611 /     0.615 /
                                                 1.020 /     1.017 /     1.023 /
                                                 1.401       1.398       1.405
-Node charge (fC)                                82.1        78.6        84.0
+Node charge (fC)                                94.8        90.5        99.9
 Offset sigma from the kit's figures (nA, and    27.8, 1.67  28.0, 1.84  25.9, 1.42
 mV at the rail)
 Comparator noise, ``.noise`` estimate (mV rms   0.319       0.329       0.301
@@ -156,21 +206,21 @@ offset drawn from the sigma above, a temperature from -20 to 105 C, a supply fro
 and a reading error of the trim search, trimmed as the production trim does it. It covers code
 quantisation, offset, temperature and supply. It does not cover the DAC's own mismatch, a drift
 of the offset with temperature, or the noise. Over temperature the model's trip after trim at
-tt moves from 121.2 mV at -20 C to 119.6 mV at 105 C, and the transistors read 121.1, 120.6 and
-119.6 mV at -20, 27 and 105 C.
+tt moves from 119.7 mV at -20 C to 121.1 mV at 105 C, and the transistors read 118.9, 119.6 and
+120.4 mV at -20, 27 and 105 C.
 
 The noise is an estimate from ``.noise``, because ngspice's devices make no noise in a
 transient. It is the comparator's input-referred current noise at its rising threshold
 (5.31 / 5.02 / 5.49 nA rms from 10 Hz to a noise bandwidth of 8.8 / 9.3 / 7.9 MHz) times R1.
 
 Set beside the eight mismatch samples of the same run, the offset sigma of 27.8 nA at tt
-compares with the release ratio's spread, which the mirror offset sets: 0.226 to 0.282, a
-sample sigma of 0.0163, or 43 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
+compares with the release ratio's spread, which the mirror offset sets: 0.236 to 0.274, a
+sample sigma of 0.0120, or 32 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
 about a factor of 1.5 either way, and 30 seeds of the comparator's block bench gave about 30 nA
-(``doc/mismatch.rst``). The untrimmed trip spreads more, 131.9 to 143.6 mV with a sample
+(``doc/mismatch.rst``). The untrimmed trip spreads more, 148.4 to 158.4 mV with a sample
 sigma of 3.7 mV against the model's 1.67 mV, because it also carries the mismatch of the DAC's
 units and of the reference converter, which the comparator's offset leaves out and the trim
-removes. After trim the samples read 117.9 to 120.6 mV, with codes 8 to 12.
+removes. After trim the samples read 117.1 to 121.4 mV, with codes 5 to 8.
 
 Planted faults
 --------------
@@ -201,21 +251,28 @@ say that it is a deliberate test bug.
      - LVS in ``signoff/narsen_cmp.toml``, which finds 14 pMOS in the layout against 13 in
        the schematic.
 
-The CI run of f732abb applied all three and reported each caught. Narsen has no logic block,
+The CI run of cc82787 applied all three and reported each caught. Narsen has no logic block,
 so it has no logic fault.
 
 Open items
 ----------
 
-Every row of the specification is met in the CI run of f732abb, and the three configurations
-end SIGNOFF PASS. The project's list ``signoff/pending`` still holds analyses that no row
-covers: the bench loop's ringing at light load, the step trip at 60 Ohm at ss_cold (130.6 mV, 1.4 mV
-inside the window), the DC operating point at the crossings and at
--20 C and 3.3 V on the slow process, the block benches at the crossings, the rail's offset in
-the mismatch samples and the clamp's current in one mismatch sample at ff_hot. A trim run took
-265 to 408 s in that run with the other benches sharing the machine, over the plan's budget of
-4 minutes. The model's block runs take 33 to 61 s of it. Alone on the machine, a trim run
-at ss_cold with seed 3 took 325 s, 122 s of it in the release triangle.
+Every row of the specification is met in the CI run of cc82787. The whole circuit's
+configuration ends SIGNOFF OPEN and the two drawn blocks' end SIGNOFF PASS. Three of the
+project's rows stand in ``signoff/pending`` with their best figures: the loop margin at idle
+with 47 nF (18.6 to 19.4 degrees against 45, after three recorded attempts in
+``doc/failures/idle_47n_margin.rst``), and the loop margin and the step trip at 60 Ohm at
+ss_cold, where the bench power stage cannot carry the load
+(``doc/failures/heavy_load_supply_range.rst``). The list also holds analyses that no row
+covers: the DC operating point without a nodeset at ss, 27 C and 3.3 V and at the crossings,
+the block benches at the crossings, the rail's offset and the clamp's current in the mismatch
+samples, and the definition of the saturation margins that the trim prints. The static
+over-voltage comparator and the drawing of the other four leaves are not built yet, so a slow
+over-voltage is not reported.
+
+The midscale trip now reads about 154 mV, because the zero lets the overshoot's sensed
+current fall from its peak at once after the edge, and the trim takes code 6 (5 to 8 across the samples). That leaves 15 to
+24 mV of the DAC's range below the trimmed code for mismatch, against 33 mV before the zero.
 
 Making the figures
 ------------------
@@ -223,7 +280,7 @@ Making the figures
 The figures and the table of results are generated from a finished sign-off run. Run
 ``signoff run signoff/narsen.toml`` first (``.ci/run`` does), then::
 
-    make datasheet RUN="CI run of f732abb"
+    make datasheet RUN="CI run of cc82787"
 
 This builds the layouts, reads ``build/signoff/narsen`` (set ``SIGNOFF_BUILD`` to read another
 folder) and writes the figures to ``doc/datasheet/`` and the table to

@@ -77,7 +77,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - ``trim``: midscale trip 154.1 / 153.6 / 154.6 mV, code 6 from the model at the three
        corners (5 to 8 across the samples), trip after trim 119.6 / 117.6 / 121.6 mV. The zero
        of R4-1 raised the midscale trip from 136.1 / 135.9 / 136.6 mV (code 11, CI run of
-       f732abb), because the sensed current now decays sooner and the node charge reads about
+       f732abb), because the sensed current now falls from its peak at once and the node charge reads about
        94 fC against 82 fC (``doc/failures/zero_trip_shift.rst``). Five to eight codes (15 to
        24 mV) stay below the trimmed code. ``model``: the model's step trip at codes 0 / 16 / 31
        is 99.6 / 153.6 / 203.1 mV at tt against 98.5 / 154.3 / 204.2 mV on the transistors, and

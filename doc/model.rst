@@ -24,11 +24,13 @@ Step trip
 A step is judged earlier than a slow overshoot, because the loop pulls the rail back while the
 comparator decides. After a step ΔV the follower's current drops by ΔV · h(t), where h is the
 sensed current per volt of step. Its final value would be 1/R1, but it rises within a few tens
-of nanoseconds, overshoots 1/R1 by one to three percent, holds for about 200 ns and then decays
-as the rail comes down (the decay time from half to a quarter of the peak is 1.25 / 1.62 /
-1.02 us at tt / ss_cold / ff_hot in the ``model`` bench of the CI run of f732abb). The
-comparator's node integrates the excess of the sensed current over I_T and trips once that
-charge reaches the node charge Q, so the step trip is the lowest ΔV for which
+of nanoseconds, overshoots 1/R1 by about five percent and then falls as the rail comes down:
+to 90% of its peak within 0.15 us, to half at 1.0 us and to a quarter at 2.4 us at tt (``model``
+bench of the CI run of cc82787, codes 0, 16 and 31 alike). The zero in series with CINT steps
+CTRL at the edge, so the fall starts at once. Without it h held near its peak for about 200 ns.
+The decay time from half to a quarter of the peak is 1.98 / 2.43 / 1.65 us at tt / ss_cold /
+ff_hot. The comparator's node integrates the excess of the sensed current over I_T and trips
+once that charge reaches the node charge Q, so the step trip is the lowest ΔV for which
 
     max over t of  ∫ (ΔV · h(t) − I_T)⁺ dt  ≥  Q
 
@@ -39,8 +41,9 @@ current that decays as exp(−t/τ) from ΔV/R1, this gives the closed form
 
 which ``model.exponential_shift`` keeps for reference. The measured h is not an exponential:
 with that decay time and the measured node charge, the closed form puts the step trip at code
-16 at 154.5 / 151.1 / 157.0 mV against the model's 136.2 / 135.6 / 136.2 mV and the
-transistors' 136.3 / 135.7 / 136.4 mV (same run), so the model integrates the measured response. The bench prints the trip in three terms: the static trip, the follower's lag
+16 at 150.0 / 147.6 / 152.2 mV against the model's 153.6 / 151.4 / 156.0 mV and the
+transistors' 154.3 / 151.8 / 156.4 mV (same run), so the model integrates the measured
+response. The bench prints the trip in three terms: the static trip, the follower's lag
 (I_T over the peak of h, less the static trip, negative where h overshoots 1/R1) and the
 node-charge term (the rest).
 

@@ -11,7 +11,8 @@ Cause
 -----
 
 At 120 Ohm the pMOS XPZ leaves about 9 kOhm of zero, which lifts the loop's margin from 73 to
-96 degrees and makes the overshoot's sensed current decay sooner. The comparator then needs a
+96 degrees and makes the overshoot's sensed current fall from its peak at once after the
+edge, where it held for about 200 ns before. The comparator then needs a
 higher step to gather its node charge, and the dynamic shift grows. Midscale step searches on
 the schematic at tt gave 129.6 mV with the zero shorted, 148.9 mV with the 4/1 um pMOS and
 137.9 mV with a 16/1 um pMOS (2.4 kOhm at 120 Ohm).
@@ -25,7 +26,7 @@ light loads. It was not kept. The code is trimmed at 120 Ohm and held, and the z
 1.2 kOhm (about 33 kOhm) still gives the larger shift there, so the step trip at 1.2 kOhm
 would sit about 12 mV above the trip at 120 Ohm. With one pMOS the two loads see a similar
 shift: ``ctrl_range`` gave 121.6 and 121.9 mV at 120 Ohm and 1.2 kOhm at ff_hot, and 117.6
-and 125.1 mV at ss_cold.
+and 124.9 mV at ss_cold (CI run of cc82787).
 
 Fix
 ---

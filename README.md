@@ -109,7 +109,7 @@ Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
 | Trip at midscale before trim (reported) | none | 148.4 to 158.4 mV |
 
-The zero in series with CINT lets the overshoot's sensed current decay sooner, so the comparator needs a larger step to gather its node charge (about 94 fC), and the midscale trip rose from about 136 mV to 154 mV. The production trim takes its code from the model: 6 at the three corners and 5 to 8 across the samples, which leaves five to eight codes (15 to 24 mV) below the trimmed code. The model's trip at codes 0, 16 and 31 is 99.6 / 153.6 / 203.1 mV at tt against 98.5 / 154.3 / 204.2 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.33 / 0.30 mV rms at the rail. A trim run took 20 transients and 119 to 143 s on one core while the other benches of the run shared the machine's 8 cores, within the plan's 4 minutes; the whole `.ci/run` took 13.0 minutes. The trip across temperature at typical process (a stretch row) is 118.9 to 120.4 mV.
+The zero in series with CINT steps CTRL at the edge, so the overshoot's sensed current falls from its peak at once instead of holding for about 200 ns, and the comparator needs a larger step to gather its node charge (about 94 fC), and the midscale trip rose from about 136 mV to 154 mV. The production trim takes its code from the model: 6 at the three corners and 5 to 8 across the samples, which leaves five to eight codes (15 to 24 mV) below the trimmed code. The model's trip at codes 0, 16 and 31 is 99.6 / 153.6 / 203.1 mV at tt against 98.5 / 154.3 / 204.2 mV on the transistors, and its yield after trim is 100% within ±12 mV and within ±6 mV at each corner (10,000 draws over offset, temperature and supply). The comparator's noise, a `.noise` estimate, is 0.32 / 0.33 / 0.30 mV rms at the rail. A trim run took 20 transients and 119 to 143 s on one core while the other benches of the run shared the machine's 8 cores, within the plan's 4 minutes; the whole `.ci/run` took 13.0 minutes. The trip across temperature at typical process (a stretch row) is 118.9 to 120.4 mV.
 
 Three rows stay open in `signoff/pending`. The loop at idle with 47 nF holds 18.6 to 19.4 deg against 45 deg: between idle and 10 kOhm CTRL moves only 25 to 50 mV, so no zero that follows CTRL meets both loads, and three recorded attempts are in `doc/failures/idle_47n_margin.rst`. At 60 Ohm at ss_cold the bench power stage cannot carry 20 mA at 1.2 V from VIN = 1.62 V (the rail stays at 1.18 V with the follower gate at the supply), so the 60 Ohm margin and step trip have no figure there (`doc/failures/heavy_load_supply_range.rst`).
 
