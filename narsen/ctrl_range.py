@@ -14,22 +14,22 @@ LOADS = (60, 120, 1200)
 REGULATION_BAND = 0.005
 
 
-def operating_point(bench, code, vdd, load=120):
+def operating_point(bench, code, vdd, load):
     """Rail, CTRL and the clamp level in regulation at a load, from a short transient."""
     saves = "v(ctrl) v(rail) v(ovp) v(xdut.xcore.xout.vcl)"
     text = bench.deck(f"narsen regulation code {code} at {load} Ohm", code,
                       step_sources(0.0, vdd) + REGULATION_NODESET, "tran 1n 200n", saves,
                       f"rload={load}")
     vectors = bench.run(f"regulation_{load}ohm", text)
-    return {name: float(vectors[f"v({name})"][-1]) for name in ("rail", "ctrl", "xdut.xcore.xout.vcl")}
+    return {name: float(vectors[f"v({name})"][-1])
+            for name in ("rail", "ctrl", "xdut.xcore.xout.vcl")}
 
 
-def step_trip(bench, code, vdd, load):
-    """Rising trip of the step search at another load, or None where the rail does not regulate."""
-    point = operating_point(bench, code, vdd, load)
+def step_trip(bench, code, vdd, load, point):
+    """Rising trip of the step search at a load, or None where the rail does not regulate."""
     if abs(point["rail"] - 1.2) > REGULATION_BAND:
-        log(f"{load} Ohm: the rail sits at {point['rail']:.4f} V with CTRL at {point['ctrl']:.3f} V, "
-            "out of regulation, so no step trip is taken")
+        log(f"{load} Ohm: the rail sits at {point['rail']:.4f} V with CTRL at "
+            f"{point['ctrl']:.3f} V, out of regulation, so no step trip is taken")
         return None
     trip, _ = find_trip(lambda s: trips(bench, code, s, vdd, f"rload={load}"), TARGET_MV)
     return trip
@@ -42,10 +42,12 @@ def main():
     # Find the code by one midscale search at 27 C and 3.3 V
     _, code = midscale_code(nominal)
 
+    # Take the operating point at each load, 120 Ohm serving the CTRL sweep too
+    regulation = {load: operating_point(corner, code, vdd, load) for load in LOADS}
+
     # Place CTRL by the driver offset
     # Keep the floor at the clamp level or above, because the clamp holds CTRL there.
-    point = operating_point(corner, code, vdd)
-    ctrl, clamp = point["ctrl"], point["xdut.xcore.xout.vcl"]
+    ctrl, clamp = regulation[120]["ctrl"], regulation[120]["xdut.xcore.xout.vcl"]
     floor = max(FLOOR_V, clamp + CLAMP_CLEARANCE)
     log(f"CTRL {ctrl:.3f} V in regulation, clamp level {clamp:.3f} V, floor {floor:.3f} V")
 
@@ -63,7 +65,7 @@ def main():
     shift = {label: static[label] - static["regulation"] for label in ("floor", "high")}
 
     # Step trip at three loads
-    steps = {load: step_trip(corner, code, vdd, load) for load in LOADS}
+    steps = {load: step_trip(corner, code, vdd, load, regulation[load]) for load in LOADS}
     log(f"{nominal.count + corner.count} transients in {time.time() - start:.0f} s")
 
     print(f"code = {code}")
