@@ -39,11 +39,12 @@ def log(text):
     print(f"trim: {text}", flush=True)
 
 
-def step_run(bench, code, step_mv, vdd, power="", stop=False, settle=False):
+def step_run(bench, code, step_mv, vdd, power="", stop=False, settle=False, run=STEP_RUN,
+             saves=""):
     """One step; with stop, the run ends where OVP rises, and with settle, also where the
     comparator is back at rest after the overshoot.
     """
-    saves = f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER}"
+    saves = f"v(ovp) v(rail) v(ctrl) {blocks.FOLLOWER} {saves}".rstrip()
     stops = [f"stop when v(ovp) > {vdd / 2}"] if stop else []
     # The sensed current is back under the threshold within 0.5 us of the step in every run,
     # so a node back near VDD a microsecond after the step cannot trip any more.
@@ -51,7 +52,7 @@ def step_run(bench, code, step_mv, vdd, power="", stop=False, settle=False):
         saves += f" {TRIP_NODE}"
         stops.append(f"stop when time > {STEP_AT + SETTLE_AFTER:.4g} when {TRIP_NODE} > "
                      f"{SETTLE_LEVEL * vdd:.4g}")
-    analysis = "\n".join([f"save {saves}", *stops, f"tran 1n {STEP_AT + STEP_RUN}"])
+    analysis = "\n".join([f"save {saves}", *stops, f"tran 1n {STEP_AT + run}"])
 
     # Start from the operating point of the code's first run, which every step shares
     key = (code, power)
@@ -69,14 +70,14 @@ def ovp_edges(vectors, vdd):
     return measure.count_edges(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
 
 
-def trips(bench, code, step_mv, vdd, power="", quiet=None):
+def trips(bench, code, step_mv, vdd, power="", quiet=None, run=STEP_RUN):
     """One step; a step that does not trip is kept in quiet as the loop's response.
 
     A run that quiet does not collect ends once the comparator is back at rest, at the bench's
     own load only, because other loads move the loop's poles.
     """
     settle = quiet is None and not power
-    vectors = step_run(bench, code, step_mv, vdd, power, stop=True, settle=settle)
+    vectors = step_run(bench, code, step_mv, vdd, power, stop=True, settle=settle, run=run)
     tripped = ovp_edges(vectors, vdd) > 0
     log(f"code {code}, step {step_mv:.2f} mV: {'trips' if tripped else 'no trip'}")
     if quiet is not None and not tripped and step_mv > quiet.get("step_mv", 0.0):
@@ -84,13 +85,17 @@ def trips(bench, code, step_mv, vdd, power="", quiet=None):
     return tripped
 
 
-def delay_ns(bench, code, vdd):
-    vectors = step_run(bench, code, 200.0, vdd, stop=True)
+def delay_from(vectors, vdd):
+    """Time from the middle of the step's edge to OVP high, or the run's length without one."""
     edge = measure.first_crossing(vectors["time"], vectors["v(ovp)"], vdd / 2, +1, after=STEP_AT)
     if edge is None:
         log("200 mV step: OVP did not rise within the run")
-        return STEP_RUN * 1e9
+        return (vectors["time"][-1] - STEP_AT) * 1e9
     return (edge - STEP_AT - EDGE / 2) * 1e9
+
+
+def delay_ns(bench, code, vdd):
+    return delay_from(step_run(bench, code, 200.0, vdd, stop=True), vdd)
 
 
 def current_table(moves):
