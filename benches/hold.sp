@@ -12,6 +12,9 @@ Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4
 
 .control
+* Let a failed DC operating point fall back to 100 us of transient, long enough for the soft
+* start, because the default 10 us fallback ends mid start-up.
+optran 1 1 1 100n 100u 0
 save v(xdut.fb) v(rail) v(ovp)
 tran 1n 6u 0 5n
 write hold.raw v(xdut.fb) v(rail) v(ovp)

@@ -14,6 +14,9 @@ Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4
 
 .control
+* Let a failed DC operating point fall back to 100 us of transient, long enough for the soft
+* start, because the default 10 us fallback ends mid start-up.
+optran 1 1 1 100n 100u 0
 save v(rail) v(ctrl) v(ovp) v(vdd) @n.xdut.xcore.xout.xms.nsg13_hv_nmos[ids]
 tran 0.1u 220u 0 0.2u
 

@@ -15,6 +15,9 @@ Xdut vdd vdd vdd vdd vdd vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0
 .option method=gear reltol=1e-4
 
 .control
+* Let a failed DC operating point fall back to 100 us of transient, long enough for the soft
+* start, because the default 10 us fallback ends mid start-up.
+optran 1 1 1 100n 100u 0
 op
 echo "operating point: rail $&v(rail) V, CTRL $&v(ctrl) V, FB $&v(fb) V"
 let rail_error = abs(v(rail) - 1.2)

@@ -14,6 +14,9 @@ Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4
 
 .control
+* Let a failed DC operating point fall back to 100 us of transient, long enough for the soft
+* start, because the default 10 us fallback ends mid start-up.
+optran 1 1 1 100n 100u 0
 set loads = ( 60 120 1.2k 10k 1meg 1meg )
 set caps = ( 4.7n 4.7n 4.7n 4.7n 4.7n 47n )
 set names = ( "60ohm" "120ohm" "1k2" "10k" idle idle_47n )

@@ -67,7 +67,10 @@ def step_sources(step_mv, vdd):
 
 def spiceinit():
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set filetype=binary"]
+    # Let a failed DC operating point fall back to 100 us of transient, long enough for the soft
+    # start, because the default 10 us fallback ends mid start-up.
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set filetype=binary",
+             "optran 1 1 1 100n 100u 0"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
     return "\n".join(lines) + "\n"
 
