@@ -7,6 +7,7 @@ Narsen FB hold after a 200 mV step
 Vdd vdd 0 {vdd}
 Vstep sense rail PWL(0 0 1u 0 1.01u 0.2)
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodeset.spice
 Xpower ctrl rail vin 0 power_stage
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

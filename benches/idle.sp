@@ -9,6 +9,7 @@ Narsen long 60 mV step at idle load
 Vdd vdd 0 {vdd}
 Vstep sense rail PWL(0 0 20u 0 20.01u 0.06 170u 0.06 170.01u 0)
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodeset.spice
 Xpower ctrl rail vin 0 power_stage rload=1Meg cload=47n
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

@@ -7,6 +7,7 @@ Narsen 60 mV step at light load
 Vdd vdd 0 {vdd}
 Vstep sense rail PWL(0 0 5u 0 5.01u 0.06)
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodeset.spice
 Xpower ctrl rail vin 0 power_stage rload=10k cload=4.7n
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

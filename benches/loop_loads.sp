@@ -9,6 +9,7 @@ Vdd vdd 0 {vdd}
 Vsense sense overshoot DC 0 AC 0
 Vstep overshoot rail PWL(0 0 0.5u 0 0.51u {step})
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodeset.spice
 Xpower ctrl rail vin 0 power_stage rload={rl} cload={cl}
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

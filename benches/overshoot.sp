@@ -11,6 +11,7 @@ Vstep sense rail PWL(0 0 40u 0 40.01u 0.4 55u 0.4 55.01u 0 80u 0 80.01u {large_s
 + 100.01u 0)
 Iload rail 0 PWL(0 5m 2u 5m 2.01u 0)
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/nodeset.spice
 Xpower ctrl rail vin 0 power_stage rload=240
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

@@ -66,7 +66,7 @@ def main():
     vdd, nominal, corner = benches("build/ctrl_range")
 
     # Find the code by one midscale search at 27 C and 3.3 V
-    _, code = midscale_code(nominal)
+    _, code, _ = midscale_code(nominal)
 
     # Take the operating point at each load, 120 Ohm serving the CTRL sweep too
     regulation = {load: operating_point(corner, code, vdd, load)

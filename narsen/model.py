@@ -138,6 +138,9 @@ class Curve:
         level = threshold(self.block, code) + np.asarray(offset)
         return np.interp(level, self.levels, self.trips)
 
+    def static(self, code, offset=0.0):
+        return static_trip(self.block, code, np.asarray(offset))
+
     def offset_for(self, code, trip):
         """Offset that brings the trip at a code to a measured value."""
         trip = np.asarray(trip)
@@ -180,20 +183,27 @@ def condition_keys(sets, axis):
 
 # Production trim
 
+def centred(curve, code, offset):
+    """Midpoint of the step trip and the static trip, which a lasting overshoot meets."""
+    return 0.5 * (curve.trip(code, offset) + curve.static(code, offset))
+
+
 def trim_code(curve, measured, target=TARGET):
     """Code from the measured midscale trip and the model's curve.
 
     The offset that brings the model's midscale trip to the measurement is carried to every
-    code, and the code whose trip is nearest the target is taken.
+    code, and the code that centres the step trip and the static trip on the target is taken,
+    so that heavy and light loads share the window.
     """
     offset = curve.offset_for(MIDSCALE, measured)
     trips = np.array([curve.trip(code, offset) for code in CODES])
-    step = (trips[-1] - trips[0]) / (len(trips) - 1)
-    if not trips[0] - step / 2 <= target <= trips[-1] + step / 2:
+    middles = np.array([centred(curve, code, offset) for code in CODES])
+    step = (middles[-1] - middles[0]) / (len(middles) - 1)
+    if not middles[0] - step / 2 <= target <= middles[-1] + step / 2:
         raise TrimRangeError(
             f"a midscale trip of {measured * 1e3:.2f} mV puts the target outside the trim "
-            f"range ({trips[0] * 1e3:.2f} to {trips[-1] * 1e3:.2f} mV)")
-    return int(np.argmin(np.abs(trips - target))), trips
+            f"range ({middles[0] * 1e3:.2f} to {middles[-1] * 1e3:.2f} mV)")
+    return int(np.argmin(np.abs(middles - target))), trips
 
 
 # Yield
@@ -211,8 +221,8 @@ def monte_carlo(params, curves=None, draws=DRAWS, seed=SEED):
     # Trim each draw at 27 C and 3.3 V as the production trim does
     measured = trim.trip(MIDSCALE, offsets) + readings
     inferred = trim.offset_for(MIDSCALE, measured)
-    trips = np.array([trim.trip(code, inferred) for code in CODES])
-    codes = np.argmin(np.abs(trips - TARGET), axis=0)
+    middles = np.array([centred(trim, code, inferred) for code in CODES])
+    codes = np.argmin(np.abs(middles - TARGET), axis=0)
 
     # Hold the code over temperature and supply
     errors = trip_at(curves, params, codes, temps, supplies, offsets) - TARGET

@@ -53,9 +53,8 @@ def code_params(code):
     return f".param {bits}\n"
 
 
-# Lead a whole-circuit operating point to regulation. Without it the DC solution fails to
-# converge at ss, 27 C and 3.3 V, and ngspice's transient fallback leaves the soft start low.
-REGULATION_NODESET = ".nodeset v(rail)=1.2 v(sense)=1.2\n"
+# Lead a whole-circuit operating point to regulation, as the plain decks do
+REGULATION_NODESET = f".include {ROOT / 'benches/nodeset.spice'}\n"
 
 
 def step_sources(step_mv, vdd):

@@ -188,7 +188,7 @@ def triangle_run(bench, code, table, vdd, power, name, saves):
     # limit of 1 shortens the step as the comparator starts to snap, which ngspice otherwise
     # meets with a whole 100 ns step and then cannot resolve.
     sources = (f"Vdd vdd 0 {vdd}\nVstep sense rail 0\nIinject 0 ctrl PWL({pwl})\n"
-               ".option itl4=50 gmin=1e-11 trtol=1\n")
+               ".option itl4=50 gmin=1e-11 trtol=1\n" + REGULATION_NODESET)
 
     # Repeat with a shorter step where ngspice stops
     # The comparator's snap stops ngspice with a timestep too small at some corners, and which
@@ -323,23 +323,24 @@ def midscale_code(nominal):
     code, curve = model.trim_code(model.Curve(block), untrimmed / 1e3)
     log(f"untrimmed trip {untrimmed:.2f} mV, code {code}, model trip "
         f"{curve[code] * 1e3:.2f} mV")
-    return untrimmed, code
+    return untrimmed, code, curve[code] * 1e3
 
 
 def main(argv=None):
     start = time.time()
     vdd, nominal, corner = benches("build/trim", argv)
     try:
-        untrimmed, code = midscale_code(nominal)
+        untrimmed, code, predicted = midscale_code(nominal)
     except model.TrimRangeError as error:
         log(f"no code: {error}")
         return 1
 
-    # Check the programmed code one step either side
-    low = trips(nominal, code, TARGET_MV - LSB_MV, 3.3)
-    high = trips(nominal, code, TARGET_MV + LSB_MV, 3.3)
+    # Check the programmed code one step either side of the model's trip
+    low = trips(nominal, code, predicted - LSB_MV, 3.3)
+    high = trips(nominal, code, predicted + LSB_MV, 3.3)
     checked = (not low) and high
-    log(f"programmed code {code} {'holds' if checked else 'misses'} the target within one step")
+    log(f"programmed code {code} {'holds' if checked else 'misses'} the model's trip of "
+        f"{predicted:.2f} mV within one step")
 
     # Hold the code at the corner
     log("searching the trip at the corner with the code held")

@@ -116,19 +116,24 @@ def test_exact_trip_by_hand():
     assert exact_trip(2e-6) == pytest.approx(0.132, rel=1e-9)
 
 
+def centred_by_hand(level):
+    return 0.5 * (exact_trip(level) + R1 * level)
+
+
 def test_trim_code_of_a_known_curve():
     curve = model.Curve(exponential_block())
     code, trips = model.trim_code(curve, 0.132)
-    # Code 12 gives 119.4 mV and code 13 gives 122.6 mV
-    assert code == 12
-    assert trips[12] == pytest.approx(exact_trip(2e-6 * 36 / 40), abs=0.05e-3)
+    # Code 14 centres the step and static trips on 119.8 mV, code 15 on 123.0 mV
+    assert centred_by_hand(2e-6 * 38 / 40) == pytest.approx(0.1198, abs=0.1e-3)
+    assert code == 14
+    assert trips[14] == pytest.approx(exact_trip(2e-6 * 38 / 40), abs=0.05e-3)
 
 
 def test_trim_code_follows_the_offset():
     curve = model.Curve(exponential_block())
     measured = exact_trip(2.2e-6)
     code, _ = model.trim_code(curve, measured)
-    expected = [abs(exact_trip(2e-6 * (24 + c) / 40 + 0.2e-6) - 0.120) for c in range(32)]
+    expected = [abs(centred_by_hand(2e-6 * (24 + c) / 40 + 0.2e-6) - 0.120) for c in range(32)]
     assert code == int(np.argmin(expected))
 
 
@@ -157,9 +162,9 @@ def test_monte_carlo_is_repeatable_and_bounded():
     first = model.monte_carlo(params, curves, draws=400, seed=5)
     second = model.monte_carlo(params, curves, draws=400, seed=5)
     assert np.array_equal(first["errors"], second["errors"])
-    # Quantisation alone leaves at most half a step, about 1.7 mV at 120 mV
-    assert np.max(np.abs(first["errors"])) < 2.0e-3
-    assert set(first["codes"]) <= {12, 13}
+    # The step trip sits half its 12 mV shift above the centred target, within half a step
+    assert 4.0e-3 < np.min(first["errors"]) and np.max(first["errors"]) < 8.0e-3
+    assert set(first["codes"]) <= {13, 14, 15}
     assert first["yield"] == 1.0
 
 

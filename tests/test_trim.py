@@ -29,11 +29,12 @@ def synthetic_trim(monkeypatch, tmp_path, trip_mv):
 
 
 def test_trim_code_from_a_synthetic_curve(monkeypatch, tmp_path):
-    # 132 mV at midscale is the model's own trip, so code 12 gives 119.4 mV
+    # 132 mV at midscale is the model's own trip, so code 14 centres the trips on 119.8 mV
     bench = synthetic_trim(monkeypatch, tmp_path, 132.0)
-    untrimmed, code = trim.midscale_code(bench)
+    untrimmed, code, predicted = trim.midscale_code(bench)
     assert untrimmed == pytest.approx(132.0, abs=0.13)
-    assert code == 12
+    assert code == 14
+    assert predicted == pytest.approx(125.4, abs=0.2)
 
 
 def test_trip_outside_the_trim_range_gives_no_code(monkeypatch, tmp_path, capsys):
@@ -279,9 +280,9 @@ def step_deck(monkeypatch, tmp_path, **options):
 
 def test_step_runs_share_the_first_operating_point(monkeypatch, tmp_path):
     decks, bench = step_deck(monkeypatch, tmp_path)
-    assert ".nodeset v(rail)=1.2 v(sense)=1.2\n" in decks[0]
+    assert spice.REGULATION_NODESET in decks[0]
     assert ".nodeset v(vdd)=3.3 v(rail)=1.19998" in decks[1]
-    assert ".nodeset v(rail)=1.2 v(sense)=1.2" not in decks[1]
+    assert spice.REGULATION_NODESET not in decks[1]
     assert list(bench.nodesets) == [(6, "")]
 
 

@@ -24,9 +24,11 @@ whereas the model's response runs, at the same condition, had one and came up in
 Fix
 ---
 
-Every whole-circuit step run of the trim, the model and ``ctrl_range`` now carries
-``.nodeset v(rail)=1.2 v(sense)=1.2`` (``spice.REGULATION_NODESET``), which leads the solver to
+Every whole-circuit step run of the trim, the model and ``ctrl_range`` carried
+``.nodeset v(rail)=1.2 v(sense)=1.2`` (``spice.REGULATION_NODESET``), which led the solver to
 the regulating state: the same deck then converged with the rail at 1.19998 V and SS at 3.3 V.
+That nodeset has since grown into ``benches/nodeset.spice``
+(``operating_point_decision_stage.rst``).
 The trim still refuses a run that does not start in regulation (``check_regulation``). The
 operating point without a nodeset stays listed under ``operating_point_margin`` in
 ``signoff/pending``.
