@@ -15,30 +15,42 @@ MATCHED_N = [
     ("XM10B", 10.4, 10, "CTRL", "NGATE", "VSS"),
     ("DN2", 10.4, 10, "VSS", "VSS", "VSS"),
 ]
+# Space out XNCB and XMK, so that their stubs clear the VSS stub of XIP2F and the VDD stub of
+# XMK lands on that of XIP4.
 OTHER_N = [
     ("XM11C", 6, 1, "TRIP", "NCAS", "REPLICA"),
-    ("XIN1", 0.5, 0.5, "VSS", "TRIP", "FLAG"),
-    ("XHN", 2, 0.5, "FLAG", "OVPHOLD", "VSS"),
-    ("XIN2", 0.5, 0.5, "VSS", "FLAG", "FLAGB"),
+    ("XIN1", 0.5, 2, "FS", "TRIP", "FLAG"),
+    ("XIND", 4, 1, "FS", "FS", "VSS"),
+    ("XHN", 1, 0.5, "VSS", "OVPHOLD", "FLAG"),
+    ("XIN2B", 0.5, 2, "VSS", "FLAG", "NX"),
+    ("XIN2A", 0.5, 0.5, "NX", "FLAG", "FLAGB"),
+    ("XIN2F", 0.5, 0.5, "VDD", "FLAGB", "NX"),
     ("XIN3", 1, 0.5, "VSS", "FLAGB", "OVP"),
-    ("XNCB", 0.75, 1, "NCAS", "NCAS", "NREF"),
-    ("XMK", 8, 1, "REPLICA", "NREF", "VDD", 0.5),
+    ("XIN4", 0.5, 0.5, "SW", "FLAGB", "VSS"),
+    ("XNCB", 0.75, 1, "NCAS", "NCAS", "NREF", 0.6),
+    ("XMK", 8, 1, "VDD", "NREF", "REPLICA", 1.12),
     ("XNRF", 2, 10, "NREF", "NREF", "VSS"),
-    ("XNB", 2.6, 10, "VSS", "NGATE", "NGATE"),
+    ("XNB", 2.6, 10, "NGATE", "NGATE", "VSS"),
     ("XNS", 2.6, 10, "VSS", "NGATE", "PCAS"),
 ]
 OTHER_P = [
     ("XM8C", 4, 1, "MID", "PCAS", "TRIP"),
+    ("XFP", 2, 0.5, "TRIP", "FS", "VSS"),
     ("XIP1", 1, 0.5, "FLAG", "TRIP", "FLAGH"),
-    ("XHP", 2, 0.5, "FLAGH", "OVPHOLD", "VDD"),
-    ("XIP2", 1, 0.5, "VDD", "FLAG", "FLAGB"),
+    ("XHP", 2, 0.5, "FLAGH", "OVPHOLD", "FLAGL"),
+    ("XPS", 2, 8, "FLAGL", "PBIAS", "VDD"),
+    ("XIP2B", 1, 0.5, "VDD", "FLAG", "PX"),
+    ("XIP2A", 1, 0.5, "PX", "FLAG", "FLAGB"),
+    ("XIP2F", 1, 0.5, "PX", "FLAGB", "VSS"),
     ("XIP3", 2, 0.5, "VDD", "FLAGB", "OVP"),
-    ("XM9", 1, 0.5, "I2", "FLAG", "SNS"),
+    ("XIP4", 1, 0.5, "VDD", "FLAGB", "SW"),
+    ("XM9", 1, 0.5, "I2", "SW", "SNS"),
     ("XMS", 1, 0.5, "SNS", "VSS", "I1"),
+    ("XM9D", 1, 0.5, "I2", "FLAGB", "D2"),
+    ("XDD", 3.5, 7, "D2", "D2", "VDD"),
     ("XPB1", 2, 8, "VDD", "PBIAS", "NGATE"),
     ("XPB2", 2, 8, "VDD", "PBIAS", "NCAS"),
-    ("XPR1", 5, 20, "VDD", "PREP", "PREP"),
-    ("XPR2", 2, 4, "PREP", "PCAS", "PCAS"),
+    ("XPR1", 0.5, 20, "VDD", "PCAS", "PCAS"),
 ]
 MATCHED_P = [
     ("DP1", 7, 7, "VDD", "VDD", "VDD"),
@@ -52,18 +64,19 @@ MATCHED_P = [
 # Routing channels, tracks listed from bottom to top
 CHANNELS = {
     "C0": ["VSS", "NGATE"],
-    "C1": ["VSS", "CTRL", "REPLICA", "FLAG", "FLAGB", "OVPHOLD", "NGATE", "NREF", "NCAS", "TRIP"],
-    "C2": ["VSS", "REPLICA", "NREF", "NCAS", "TRIP", "PCAS", "NGATE", "FLAG", "FLAGB", "OVP",
-           "MID", "FLAGH", "I2", "SNS", "I1", "PREP", "VDD"],
-    "C3": ["FLAG", "PCAS", "TRIP", "VSS", "FLAGB", "OVPHOLD", "PBIAS", "PREP", "SNS", "VDD"],
+    "C1": ["VSS", "CTRL", "REPLICA", "FLAG", "FLAGB", "OVPHOLD", "FS", "NGATE", "NREF", "NCAS",
+           "TRIP"],
+    "C2": ["VSS", "FS", "REPLICA", "NREF", "NCAS", "TRIP", "PCAS", "NGATE", "NX", "FLAG", "FLAGB",
+           "OVP", "SW", "MID", "FLAGH", "FLAGL", "PX", "I2", "D2", "SNS", "I1", "VDD"],
+    "C3": ["FLAG", "PCAS", "TRIP", "VSS", "FS", "FLAGB", "SW", "OVPHOLD", "PBIAS", "D2", "SNS", "VDD"],
     "C4": ["VDD", "SNS", "MID"],
 }
 
 # Vertical spines beside the rows, from the rows outwards
 # Leave a free slot beside TRIP to keep its coupling to the next spine low.
-LEFT_SPINES = ["TRIP", None, "OVPHOLD", "FLAG", "FLAGB", "MID", "REPLICA", "SNS",
+LEFT_SPINES = ["TRIP", None, "OVPHOLD", "FS", "FLAG", "FLAGB", "SW", "MID", "REPLICA", "SNS",
                "CTRL", "OVP", "I1", "I2", "VDD", "VSS"]
-RIGHT_SPINES = ["NGATE", "NCAS", "NREF", "PCAS", "PREP", "PBIAS"]
+RIGHT_SPINES = ["NGATE", "NCAS", "NREF", "PCAS", "D2", "PBIAS"]
 PORTS = ["VDD", "VSS", "SNS", "CTRL", "I1", "I2", "OVP", "PBIAS", "OVPHOLD"]
 
 def main(path):
@@ -116,6 +129,7 @@ def main(path):
     block.spines(LEFT_SPINES, -3.2, -PITCH)
     block.spines(RIGHT_SPINES, right_edge, PITCH)
     block.draw_tracks()
+    block.check()
 
     # Cover the rows, then one well with its buried layer over both pMOS rows
     for kind, placed in block.rows:
