@@ -15,41 +15,41 @@ MATCHED_N = [
     ("XM10B", 10.4, 10, "CTRL", "NGATE", "VSS"),
     ("DN2", 10.4, 10, "VSS", "VSS", "VSS"),
 ]
-# Space out XNCB and XMK, so that their stubs clear the VSS stub of XIP2F and the VDD stub of
-# XMK lands on that of XIP4.
+# The gaps open a lane for FLAG's spine between XIN1 and XHN and between XIP1 and XIP2A, and
+# put the FLAG stubs of XIN1 and XIP1, and the VDD stubs of XIN2F and XIP4, on one x each.
 OTHER_N = [
     ("XM11C", 6, 1, "TRIP", "NCAS", "REPLICA"),
+    ("XIND", 4, 1, "VSS", "FS", "FS"),
     ("XIN1", 0.5, 2, "FS", "TRIP", "FLAG"),
-    ("XIND", 4, 1, "FS", "FS", "VSS"),
-    ("XHN", 1, 0.5, "VSS", "OVPHOLD", "FLAG"),
+    ("XHN", 1, 0.5, "FLAG", "OVPHOLD", "VSS", 0.7),
     ("XIN2B", 0.5, 2, "VSS", "FLAG", "NX"),
     ("XIN2A", 0.5, 0.5, "NX", "FLAG", "FLAGB"),
-    ("XIN2F", 0.5, 0.5, "VDD", "FLAGB", "NX"),
+    ("XIN2F", 0.5, 0.5, "VDD", "FLAGB", "NX", 0.28),
     ("XIN3", 1, 0.5, "VSS", "FLAGB", "OVP"),
     ("XIN4", 0.5, 0.5, "SW", "FLAGB", "VSS"),
-    ("XNCB", 0.75, 1, "NCAS", "NCAS", "NREF", 0.6),
-    ("XMK", 8, 1, "VDD", "NREF", "REPLICA", 1.12),
+    ("XNCB", 0.75, 1, "NCAS", "NCAS", "NREF"),
+    ("XMK", 8, 1, "VDD", "NREF", "REPLICA"),
     ("XNRF", 2, 10, "NREF", "NREF", "VSS"),
     ("XNB", 2.6, 10, "NGATE", "NGATE", "VSS"),
     ("XNS", 2.6, 10, "VSS", "NGATE", "PCAS"),
 ]
 OTHER_P = [
     ("XM8C", 4, 1, "MID", "PCAS", "TRIP"),
-    ("XFP", 2, 0.5, "TRIP", "FS", "VSS"),
-    ("XIP1", 1, 0.5, "FLAG", "TRIP", "FLAGH"),
-    ("XHP", 2, 0.5, "FLAGH", "OVPHOLD", "FLAGL"),
-    ("XPS", 2, 8, "FLAGL", "PBIAS", "VDD"),
-    ("XIP2B", 1, 0.5, "VDD", "FLAG", "PX"),
-    ("XIP2A", 1, 0.5, "PX", "FLAG", "FLAGB"),
-    ("XIP2F", 1, 0.5, "PX", "FLAGB", "VSS"),
+    ("XFP", 2, 0.5, "VSS", "FS", "TRIP"),
+    ("XHP", 2, 0.5, "FLAGL", "OVPHOLD", "FLAGH"),
+    ("XIP1", 1, 0.5, "FLAGH", "TRIP", "FLAG", 0.22),
+    ("XIP2A", 1, 0.5, "FLAGB", "FLAG", "PX", 0.7),
+    ("XIP2B", 1, 0.5, "PX", "FLAG", "VDD"),
+    ("XIP2F", 1, 0.5, "VSS", "FLAGB", "PX"),
     ("XIP3", 2, 0.5, "VDD", "FLAGB", "OVP"),
     ("XIP4", 1, 0.5, "VDD", "FLAGB", "SW"),
+    ("XPS", 2, 8, "FLAGL", "PBIAS", "VDD"),
     ("XM9", 1, 0.5, "I2", "SW", "SNS"),
     ("XMS", 1, 0.5, "SNS", "VSS", "I1"),
     ("XM9D", 1, 0.5, "I2", "FLAGB", "D2"),
     ("XDD", 3.5, 7, "D2", "D2", "VDD"),
     ("XPB1", 2, 8, "VDD", "PBIAS", "NGATE"),
-    ("XPB2", 2, 8, "VDD", "PBIAS", "NCAS"),
+    ("XPB2", 2, 8, "NCAS", "PBIAS", "VDD"),
     ("XPR1", 0.5, 20, "VDD", "PCAS", "PCAS"),
 ]
 MATCHED_P = [
@@ -64,18 +64,18 @@ MATCHED_P = [
 # Routing channels, tracks listed from bottom to top
 CHANNELS = {
     "C0": ["VSS", "NGATE"],
-    "C1": ["VSS", "CTRL", "REPLICA", "FLAG", "FLAGB", "OVPHOLD", "FS", "NGATE", "NREF", "NCAS",
+    "C1": ["VSS", "REPLICA", "CTRL", "NGATE", "FLAGB", "OVPHOLD", "FLAG", "NREF", "FS", "NCAS",
            "TRIP"],
-    "C2": ["VSS", "FS", "REPLICA", "NREF", "NCAS", "TRIP", "PCAS", "NGATE", "NX", "FLAG", "FLAGB",
-           "OVP", "SW", "MID", "FLAGH", "FLAGL", "PX", "I2", "D2", "SNS", "I1", "VDD"],
-    "C3": ["FLAG", "PCAS", "TRIP", "VSS", "FS", "FLAGB", "SW", "OVPHOLD", "PBIAS", "D2", "SNS", "VDD"],
+    "C2": ["VSS", "FS", "REPLICA", "NREF", "NCAS", "TRIP", "PCAS", "MID", "NGATE", "NX", "FLAG",
+           "FLAGB", "OVP", "SW", "FLAGH", "PX", "FLAGL", "D2", "I2", "SNS", "I1", "VDD"],
+    "C3": ["FLAG", "PCAS", "TRIP", "VSS", "FS", "OVPHOLD", "FLAGB", "SW", "D2", "PBIAS", "SNS", "VDD"],
     "C4": ["VDD", "SNS", "MID"],
 }
 
 # Vertical spines beside the rows, from the rows outwards
 # Leave a free slot beside TRIP to keep its coupling to the next spine low.
-LEFT_SPINES = ["TRIP", None, "OVPHOLD", "FS", "FLAG", "FLAGB", "SW", "MID", "REPLICA", "SNS",
-               "CTRL", "OVP", "I1", "I2", "VDD", "VSS"]
+LEFT_SPINES = ["TRIP", None, "OVPHOLD", "FS", "MID", "REPLICA", "SNS", "I1", "I2", "CTRL",
+               "OVP", "SW", "FLAGB", "VDD", "VSS"]
 RIGHT_SPINES = ["NGATE", "NCAS", "NREF", "PCAS", "D2", "PBIAS"]
 PORTS = ["VDD", "VSS", "SNS", "CTRL", "I1", "I2", "OVP", "PBIAS", "OVPHOLD"]
 
@@ -128,6 +128,12 @@ def main(path):
     right_edge = max(n2_right, p2_right, max(x + l + 0.68 for _, x, _, _, l in n1 + p1)) + 3.2
     block.spines(LEFT_SPINES, -3.2, -PITCH)
     block.spines(RIGHT_SPINES, right_edge, PITCH)
+
+    # Run FLAG's spine through its lane
+    # FLAG is pulled up by 0.5 uA, so each fF on it adds 4 to 5 ns to the trip delay at ff_hot.
+    placed = {name: (x, l) for name, x, _, _, l in n2 + p2}
+    flag_x = (placed["XIN1"][0] + placed["XIN1"][1] + 0.53 + placed["XHN"][0] + 0.15) / 2
+    block.spines(["FLAG"], flag_x, PITCH)
     block.draw_tracks()
     block.check()
 
