@@ -9,7 +9,9 @@ from .spice import (MIDSCALE, REGULATION_NODESET, STEP_AT, Bench, SimulationErro
                     check_regulation, code_params, nominal_header, run_deck, step_sources)
 
 R_STRING_UNITS = 5
-HOLD_ABOVE = 0.2
+# Hold TRIP just above the decision stage's threshold, where the clamp XFP, which takes the
+# excess a few hundred mV higher, carries nothing that would read as threshold current.
+HOLD_ABOVE = 0.05
 RESPONSE_SPAN = 4e-6
 RESPONSE_POINTS = 2001
 CHARGE_RUN = 2e-6
@@ -72,6 +74,8 @@ def comparator_body(code, vctrl, source):
         "Ffollow sns ctrlx Vsink 1",
         f"Iov ctrlx sns {source}",
         "Xdut vdd 0 sns ctrl i1 i2 ovp pbias 0 narsen_cmp",
+        "* Lead the decision stage to its state at rest, as the whole-circuit decks do",
+        ".nodeset v(xdut.trip)=1.9 v(xdut.flag)=0.6 v(xdut.flagb)={vdd} v(xdut.sw)=0 v(ovp)=0",
         "* Next stage and pin load",
         "XLN ovpl ovp 0 0 sg13_hv_nmos w=0.5u l=0.5u",
         "XLP ovpl ovp vdd vdd sg13_hv_pmos w=1u l=0.5u",

@@ -73,7 +73,8 @@ def main():
                   for load in (*LOADS, *LIGHT_LOADS.values())}
 
     # Place CTRL by the driver offset
-    # Keep the floor at the clamp level or above, because the clamp holds CTRL there.
+    # The floor is CTRL's lowest level in regulation (idle at ff_hot, with margin), or the clamp
+    # level where that is higher, because the clamp holds CTRL there.
     ctrl, clamp = regulation[120]["ctrl"], regulation[120]["xdut.xcore.xout.vcl"]
     floor = max(FLOOR_V, clamp + CLAMP_CLEARANCE)
     log(f"CTRL {ctrl:.3f} V in regulation, clamp level {clamp:.3f} V, floor {floor:.3f} V")

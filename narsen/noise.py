@@ -25,7 +25,7 @@ PAIRS = {
 # Devices that set a pair's drain level, with the pair that turns it into current
 DRAIN_LEVEL = {
     "xm11c": ("nmos", "sink"), "xncb": ("nmos", "sink"), "xnrf": ("nmos", "sink"),
-    "xm8c": ("pmos", "sense"), "xpr1": ("pmos", "sense"), "xpr2": ("pmos", "sense"),
+    "xm8c": ("pmos", "sense"), "xpr1": ("pmos", "sense"),
 }
 # Only the output side of each pair sees the drain level
 DRAIN_SIDE = {"sink": ("xm11a", "xm11b"), "sense": ("xm8a", "xm8b")}

@@ -37,11 +37,12 @@ Vtrip xdut.trip 0 {vdd/2}
 Xdut VDD 0 SNS CTRL I1 I2 OVP PBIAS 0 narsen_cmp
 
 .control
-* Find the inverter threshold
+* Find the decision stage's threshold
+* Hold TRIP only 50 mV above it, because the clamp XFP conducts a few hundred mV higher.
 dc vtrip 0.8 2.2 0.005
 let half = v(vdd)/2
 meas dc vm when v(xdut.flag)=half
-let above = vm + 0.2
+let above = vm + 0.05
 let below = vm - 0.2
 set vm_v = $&vm
 set above_v = $&above
@@ -66,10 +67,9 @@ foreach vc 0.43 0.47 0.66 0.78 1.4 1.1
   let m_xpb1 = abs(@n.xdut.xpb1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xpb1.nsg13_hv_pmos[vdss])
   let m_xpb2 = abs(@n.xdut.xpb2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xpb2.nsg13_hv_pmos[vdss])
   let m_xpr1 = abs(@n.xdut.xpr1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xpr1.nsg13_hv_pmos[vdss])
-  let m_xpr2 = abs(@n.xdut.xpr2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xpr2.nsg13_hv_pmos[vdss])
   echo "ctrl $vc V, margins in V at the trip"
   echo "  nMOS m10a $&m_xm10a m11a $&m_xm11a m11c $&m_xm11c nb $&m_xnb ncb $&m_xncb nrf $&m_xnrf ns $&m_xns"
-  echo "  pMOS m7a $&m_xm7a m8a $&m_xm8a m8c $&m_xm8c pb1 $&m_xpb1 pb2 $&m_xpb2 pr1 $&m_xpr1 pr2 $&m_xpr2"
+  echo "  pMOS m7a $&m_xm7a m8a $&m_xm8a m8c $&m_xm8c pb1 $&m_xpb1 pb2 $&m_xpb2 pr1 $&m_xpr1"
   alter vtrip dc=$above_v
   op
   let rise = 2e-6 + i(vtrip)
