@@ -243,11 +243,21 @@ def charge(folder, header, netlist, code, vctrl, vdd, it, response):
     low_known, high_known = low == it, high == ceiling
 
     # Halve, then run an end of the bracket that no run has confirmed
+    # Run the bottom as soon as a middle trips, and move the bracket down while it trips: a
+    # decision stage with a fixed delay takes much more charge at the ceiling than its node
+    # needs, so the first bracket can lie wholly above the trip.
     while True:
         while high - low > CHARGE_RESOLUTION * it:
             middle = 0.5 * (low + high)
             if trips(middle)[0]:
                 high, high_known = middle, True
+                while not low_known:
+                    low_known = True
+                    if trips(low)[0]:
+                        high = low
+                        reach = CHARGE_SHARE * excess_charge(time, high * shape, it)
+                        low = max(it, peak_for(time, shape, it, reach, ceiling))
+                        low_known = low == it
             else:
                 low, low_known = middle, True
         if not high_known:

@@ -61,6 +61,15 @@ def test_node_charge_below_the_bracket_is_still_found(monkeypatch, tmp_path):
     assert found == pytest.approx(30e-15, rel=0.05)
 
 
+def test_node_charge_of_a_delayed_decision_found_in_few_runs(monkeypatch, tmp_path):
+    # A decision stage that shows its trip only at five times its charge
+    runs = fake_runs(monkeypatch, 20e-15, slew=5.0)
+    found = blocks.charge(tmp_path, "* header", tmp_path / "cells.spice", 16, 1.1, VDD,
+                          THRESHOLD, loop_response())
+    assert found == pytest.approx(20e-15, rel=0.05)
+    assert len(runs) <= 9
+
+
 def test_no_trip_at_the_ceiling_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, 10e-12)
     with pytest.raises(spice.SimulationError, match="no trip"):
