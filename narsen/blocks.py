@@ -132,24 +132,24 @@ def hold_control(saves="", above=HOLD_ABOVE):
         "let it = $threshold_v",
         "let residual = i(vtrip)",
         "let trip_v = v(xdut.trip)",
-        "let flag_v = v(xdut.flag)",
+        "let sw_v = v(xdut.sw)",
         "let supply = v(vdd)",
         "let sns_v = v(sns)",
         "let rstr_v = v(rstr)",
-        f"write out.raw it residual trip_v flag_v supply sns_v rstr_v {saves}".rstrip(),
+        f"write out.raw it residual trip_v sw_v supply sns_v rstr_v {saves}".rstrip(),
     ])
 
 
 def held_point(folder, vectors, above=HOLD_ABOVE):
     """Threshold current and levels of a held run, after checking that the hold took."""
     point = {name: scalar(vectors, name) for name in
-             ("it", "residual", "trip_v", "flag_v", "supply", "sns_v", "rstr_v")}
+             ("it", "residual", "trip_v", "sw_v", "supply", "sns_v", "rstr_v")}
     it = point["it"]
     if not 0.3e-6 < it < 5e-6 or abs(point["residual"]) > 1e-3 * it:
         raise SimulationError(f"{folder}: threshold {it:.4g} A did not settle")
-    # The I2 switch is on only with FLAG low, which the rising threshold needs.
-    if above > 0 and point["flag_v"] > point["supply"] / 4:
-        raise SimulationError(f"{folder}: FLAG at {point['flag_v']:.2f} V, I2 is not on")
+    # The I2 switch is on only with SW low, which the rising threshold needs.
+    if above > 0 and point["sw_v"] > point["supply"] / 4:
+        raise SimulationError(f"{folder}: SW at {point['sw_v']:.2f} V, I2 is not on")
     return {"threshold": it, "trip": point["trip_v"], "sns": point["sns_v"],
             "rstr": point["rstr_v"]}
 

@@ -221,9 +221,10 @@ def comparator_noise(folder, header, netlist, vctrl=1.1, code=MIDSCALE,
 
     TRIP is held by a source and the output is that source's short-circuit current. The
     figure is an estimate from .noise, because ngspice's devices make no noise in a
-    transient. TRIP is held above the inverter threshold as cmp_static does, because with
-    FLAG at half supply the I2 switch is off and the block would sit at the falling
-    threshold (I1 alone). Give above=0 to hold TRIP at the inverter threshold itself.
+    transient. TRIP is held just above the decision stage's threshold as cmp_static does,
+    because with FLAG at half supply the Schmitt trigger may have turned the I2 switch off and
+    the block would sit at the falling threshold (I1 alone). Give above=0 to hold TRIP at the
+    stage's threshold itself.
     """
     low, high = BAND
     sweep = f"dec {POINTS_PER_DECADE} {low:g} {high:g}"
