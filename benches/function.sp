@@ -24,7 +24,9 @@ Xdut vdd_iref vdd_ea vdd_out vdd_cmp vdd_trim vdd_start 0 vref sense ctrl ovp tr
 save v(rail) v(ctrl) v(ovp) v(vdd) v(fb) v(xdut.xout.gate) i(vdd)
 save i(viref) i(vea) i(vout) i(vcmp) i(vtrim) i(vstart)
 save v(xpower.drain) v(xpower.source) @n.xpower.xmdrv.nsg13_hv_nmos[vdss]
-tran 20n 115u 0 20n
+* Limit the step to 10 ns, because at 20 ns ngspice stopped with a timestep too small at the
+* 200 mV edge at tt.
+tran 20n 115u 0 10n
 
 * Keep the waveform for the datasheet
 write function.raw v(rail) v(ovp)

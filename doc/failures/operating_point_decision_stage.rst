@@ -25,8 +25,10 @@ Fix
 ---
 
 ``benches/nodeset.spice`` leads every whole-circuit deck that starts from a DC operating point
-to regulation with OVP low: the rail, SENSE, FB, SS at VDD, HOLD and OVPHOLD low, OVP low,
-and TRIP, FLAG, FLAGB and SW at their levels at rest. The command benches take the same file
+to regulation with OVP low: the rail, SENSE, FB, HOLD and OVPHOLD low, OVP low, and TRIP,
+FLAG, FLAGB and SW at their levels at rest. A first version also set SS to VDD, and with it
+the idle operating point of ``loop_loads`` at ss_cold failed while it converged without; SS
+is left out. The command benches take the same file
 through ``spice.REGULATION_NODESET``, the release triangles too. With it, the failing
 ``loop_loads`` deck at ff_hot converged with no stepping failure. Each deck also lets a failed
 DC operating point fall back to 100 us of transient (``optran 1 1 1 100n 100u 0``), long
