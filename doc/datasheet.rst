@@ -7,7 +7,9 @@ overshoot ΔV at SENSE pushes ΔV/R1 through the amplifier's integrating capacit
 the follower that drives CTRL gives up that current, and the comparator sets OVP once it exceeds
 the trimmed reference current I1 + I2. OVP falls again when the current drops below I1, because
 I2 is switched off while OVP is high. With R1 = 60 kOhm the threshold is 0.6 V across five R1
-units scaled by the DAC, so it tracks the resistors. After trim the rising trip is 120 mV, and
+units scaled by the DAC, so it tracks the resistors. The compared node rests a few hundred
+millivolts above a decision stage limited to 0.5 uA, so a short overshoot at full load and a
+lasting one at light load trip at nearly the same height. After trim the rising trip is 120 mV, and
 OVP rises within about 120 ns of a 200 mV step. The monitor draws about 26 uA from 3.3 V.
 
 CINT reaches CTRL through a zero resistor, 150 kOhm of rppd that a pMOS with its gate on VSS
@@ -30,7 +32,8 @@ VSS             ground     0 V               every block
 VREF            input      0.6 V             reference, to the amplifier and the current
                                              converter
 SENSE           input      1.2 V             top of the R1/R2 divider, tied to the rail
-CTRL            output     0.45 to 1.4 V     amplifier output to the power stage
+CTRL            output     0.30 to 1.4 V     amplifier output to the power stage, at least
+                                             0.45 V in regulation, clamped at 0.30 V
 OVP             output     VSS or VDD        high while the rail is over
 TRIM4 to TRIM0  input      VSS or VDD        trim code, held by the chip, midscale 10000
 ==============  =========  ================  ==================================================
@@ -50,7 +53,11 @@ Loads of the loop              60 Ohm to 10 kOhm and idle (1 MOhm beside the div
                                4.7 nF; 60 Ohm not at ss_cold, where the power stage cannot
                                carry 20 mA
 Trim                           at 27 C and 3.3 V on each part, then held
+Order of VIN and VDD           VIN present before VDD rises, or rising with it
 =============================  ==========================================================
+
+VIN must be present before VDD rises, or rise with it. If VIN arrives later, the rail
+overshoots when it comes and OVP stays held low.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, rppd and cap_cmim at their worst
 case) and ff_hot (3.6 V, 105 C, passives at their best case). Mismatch runs eight fixed seeds

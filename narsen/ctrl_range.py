@@ -6,7 +6,7 @@ from . import measure
 from .post import HOLD_BAND, HOLD_BY
 from .search import find_trip
 from .spice import EDGE, REGULATION_NODESET, STEP_AT, SimulationError, step_sources
-from .trim import TARGET_MV, benches, delay_from, log, midscale_code, release, step_run, trips
+from .trim import benches, delay_from, log, midscale_code, release, step_run, trips
 
 R1 = 60e3
 FLOOR_V = 0.45
@@ -38,7 +38,7 @@ def regulates(load, point):
     return True
 
 
-def step_trip(bench, code, vdd, load, point, predicted=TARGET_MV, run=None):
+def step_trip(bench, code, vdd, load, point, predicted, run=None):
     """Rising trip of the step search at a load, or None where the rail does not regulate."""
     if not regulates(load, point):
         return None
@@ -66,7 +66,7 @@ def main():
     vdd, nominal, corner = benches("build/ctrl_range")
 
     # Find the code by one midscale search at 27 C and 3.3 V
-    _, code, _ = midscale_code(nominal)
+    _, code, predicted = midscale_code(nominal)
 
     # Take the operating point at each load, 120 Ohm serving the CTRL sweep too
     regulation = {load: operating_point(corner, code, vdd, load)
@@ -93,7 +93,7 @@ def main():
     shift = {label: static[label] - static["regulation"] for label in ("floor", "high")}
 
     # Step trip at the heavy loads
-    steps = {f"{load}ohm": step_trip(corner, code, vdd, load, regulation[load])
+    steps = {f"{load}ohm": step_trip(corner, code, vdd, load, regulation[load], predicted)
              for load in LOADS}
 
     # Step trip, delay and hold at the light loads, each watched for the light-load run

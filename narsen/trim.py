@@ -344,7 +344,7 @@ def main(argv=None):
 
     # Hold the code at the corner
     log("searching the trip at the corner with the code held")
-    trip, _ = find_trip(lambda s: trips(corner, code, s, vdd), TARGET_MV)
+    trip, _ = find_trip(lambda s: trips(corner, code, s, vdd), predicted)
     delay = delay_ns(corner, code, vdd)
     edges = ovp_edges(step_run(corner, code, 60.0, vdd), vdd)
     triangle = release(corner, code, vdd)

@@ -337,7 +337,8 @@ def loop_gain(spec, config, run, out):
 
 
 LOADS = (("60ohm", 60), ("120ohm", 120), ("1k2", 1.2e3), ("10k", 10e3), ("idle", 1e6))
-STEP_LOADS = (("60ohm", 60), ("120ohm", 120), ("1200ohm", 1.2e3))
+STEP_LOADS = (("60ohm", 60), ("120ohm", 120), ("1200ohm", 1.2e3), ("10000ohm", 10e3),
+              ("idle", 1e6))
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.I)
 
 
@@ -385,7 +386,7 @@ def margin_loads(spec, config, run, out):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
     caption(figure, run, "Regulation loop margin against load with 4.7 nF (circles) and at idle "
-            "with 47 nF (squares), limits 55 deg (dashed) and 45 deg at idle (dotted), "
+            "with 47 nF (squares), limits 55 deg (dashed) and 45 deg at idle with 47 nF (dotted), "
             f"{circuit_words(config)}. A corner without a point did not regulate at that load.")
     return save(figure, out / "margin_loads.png")
 
@@ -395,11 +396,12 @@ def trip_loads(spec, config, run, out):
     window = next(row for row in config["specification"] if row["name"] == "trip")
     axis.axhspan(window["min"], window["max"], color="0.9", label="trip window after trim")
     against_load(axis, spec, config, "ctrl_range", "step_trip_{}_mv", STEP_LOADS, lw=1, ms=5)
-    axis.set_xlabel("load (Ohm)")
+    axis.set_xlabel("load (Ohm), idle plotted at 1 MOhm")
     axis.set_ylabel("step trip after trim (mV)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper right")
     caption(figure, run, "Step-searched trip with the code trimmed at 120 Ohm, 27 C and 3.3 V, "
+            "OVP watched 2.5 us from 60 Ohm to 1.2 kOhm and 6 us at 10 kOhm and idle, "
             f"{circuit_words(config)}. A corner without a point did not regulate at that load.")
     return save(figure, out / "trip_loads.png")
 

@@ -1,10 +1,10 @@
 # Narsen
 
-Narsen is a trimmed dynamic over-voltage monitor for the 1.2 V core rail of an accelerator chip, on IHP SG13G2. It watches the rail through the regulator's own error amplifier. The amplifier integrates on CINT, which runs from FB to the amplifier output CTRL, so FB stays at the 0.6 V reference and an overshoot ΔV at the top of the divider pushes ΔV/R1 through CINT into CTRL. The output stage is an nMOS source follower with a fixed sink, so the follower's drain current drops by that amount. The comparator mirrors the follower's drain current, adds the trimmed reference currents I1 and I2, and compares the sum with a replica of the sink. OVP rises when ΔV/R1 exceeds I1 + I2 and falls when it drops below I1, because I2 is switched off while OVP is high. With R1 = 60 kOhm and I1 + I2 = 2 uA the trip is a 120 mV overshoot, and every current is a copy of 0.6 V across five R1 units, so the threshold tracks the resistors.
+Narsen is a trimmed dynamic over-voltage monitor for the 1.2 V core rail of an accelerator chip, on IHP SG13G2. It watches the rail through the regulator's own error amplifier. The amplifier integrates on CINT, which runs from FB to the amplifier output CTRL, so FB stays at the 0.6 V reference and an overshoot ΔV at the top of the divider pushes ΔV/R1 through CINT into CTRL. The output stage is an nMOS source follower with a fixed sink, so the follower's drain current drops by that amount. The comparator mirrors the follower's drain current, adds the trimmed reference currents I1 and I2, and compares the sum with a replica of the sink. OVP rises when ΔV/R1 exceeds I1 + I2 and falls when it drops below I1, because I2 is switched off while OVP is high. With R1 = 60 kOhm and I1 + I2 = 2 uA the trip is a 120 mV overshoot, and every current is a copy of 0.6 V across five R1 units, so the threshold tracks the resistors. The compared node TRIP rests a few hundred millivolts above a decision stage limited to 0.5 uA, clamped there by a pMOS, so an overshoot that lasts only as long as the loop lets it trips at nearly the same height as one that stays at light load.
 
 CINT reaches CTRL through a zero resistor: 150 kOhm of rppd, which a pMOS with its gate on VSS shorts as CTRL rises with the load. The zero keeps the regulation loop stable where the rail pole falls below the crossover at light load, and it nearly vanishes at full load, where FB must hold through an overshoot. The current through CINT is still ΔV/R1 while FB is held, so the sensing is unchanged.
 
-Beyond about 240 mV the overshoot current exceeds the sink and the follower cuts off. A pull-down on CTRL, driven from a replica of the follower, then takes over, so the loop does not drive the rail the wrong way for steps up to 600 mV. At power-up the start-up sequencer `narsen_start` holds the follower gate low and the clamp off until the reference current is up, releases the amplifier into a soft start, and holds OVP low until the comparator's reference legs have their headroom, whatever the order of VDD and VREF. While the supply is still too low to carry the rail, the follower gate sits at VDD and the soft start is held back, so on a slow supply ramp the rail follows what the supply allows and does not overshoot when it catches up.
+Beyond about 240 mV the overshoot current exceeds the sink and the follower cuts off. A pull-down on CTRL, driven from a replica of the follower, then takes over, so the loop does not drive the rail the wrong way for steps up to 600 mV. At power-up the start-up sequencer `narsen_start` holds the follower gate low and the clamp off until the reference current is up, releases the amplifier into a soft start, and holds OVP low until the comparator's reference legs have their headroom, whatever the order of VDD and VREF. While the supply is still too low to carry the rail, the follower gate sits at VDD and the soft start is held back, so on a slow supply ramp the rail follows what the supply allows and does not overshoot when it catches up. VIN, the supply of the power stage, must be present before VDD rises, or rise with it. If VIN arrives later, the rail overshoots when it comes and OVP stays held low.
 
 Every device of the monitor is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor, on one 3.0 to 3.6 V supply, from -20 to 105 C.
 
@@ -29,7 +29,7 @@ Narsen has no logic block: the trim code is held at the five TRIM pins by the ch
 | VSS | ground | 0 V | every block |
 | VREF | input | 0.6 V | reference, to the amplifier and the current converter |
 | SENSE | input | 1.2 V | top of the R1/R2 divider, tied to the rail |
-| CTRL | output | 0.45 to 1.4 V | amplifier output to the power stage |
+| CTRL | output | 0.30 to 1.4 V | amplifier output to the power stage, at least 0.45 V in regulation; its clamp holds 0.30 V during a lasting overshoot |
 | OVP | output | VSS or VDD | high while the rail is over |
 | TRIM4 to TRIM0 | input | VSS or VDD | trim code, midscale 10000 |
 
