@@ -61,7 +61,7 @@ crossings:
 	  echo "== $$deck at $$corner"; \
 	  $(PYTHON) tools/runblock.py $$deck --corner $$corner --folder $$folder > $$folder.out 2>&1 \
 	    || echo "FAILED: $$deck at $$corner"; \
-	  grep -E '^[a-z_0-9]+ = ' $$folder.out || echo "NO FIGURES: $$deck at $$corner"; done; done
+	  grep -E '^[a-z_0-9]+ += ' $$folder.out || echo "NO FIGURES: $$deck at $$corner"; done; done
 
 # Compare the static and the step trip with the model at tt, outside CI
 static-trip:

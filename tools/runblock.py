@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block bench runner for plain ngspice"""
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -34,7 +35,9 @@ def main():
     print(f"running {args.deck} at {args.corner} in {folder}", file=sys.stderr)
     result = run(args.deck, args.corner, folder, args.seed)
     sys.stdout.write(result.stdout)
-    failed = result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    # Look for ngspice's error lines only, because a figure's name may hold the word
+    failed = result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr,
+                                                 re.I | re.M)
     if failed:
         sys.stderr.write(result.stderr[-3000:])
         sys.exit(1)
