@@ -9,8 +9,9 @@ the trimmed reference current I1 + I2. OVP falls again when the current drops be
 I2 is switched off while OVP is high. With R1 = 60 kOhm the threshold is 0.6 V across five R1
 units scaled by the DAC, so it tracks the resistors. The compared node rests a few hundred
 millivolts above a decision stage limited to 0.5 uA, so a short overshoot at full load and a
-lasting one at light load trip at nearly the same height. After trim the rising trip is 120 mV, and
-OVP rises within about 120 ns of a 200 mV step. The monitor draws about 26 uA from 3.3 V.
+lasting one at light load trip at nearly the same height. After trim the rising trip is 111 to
+128 mV from full load to idle, and OVP rises within 122 to 211 ns of a 200 mV step. The monitor
+draws about 28 uA from 3.3 V.
 
 CINT reaches CTRL through a zero resistor, 150 kOhm of rppd that a pMOS with its gate on VSS
 shorts as CTRL rises with the load. The zero keeps the regulation loop stable at light load,
@@ -67,7 +68,7 @@ Characteristics
 ---------------
 
 The table below holds every row of the specification and of the project, with its minimum,
-typical and maximum over the corners and samples of the CI run of cc82787. In that run every
+typical and maximum over the corners and samples of the CI run of 73218e9. In that run every
 whole-circuit bench simulates the comparator ``narsen_cmp`` and the DAC ``narsen_trim`` from the
 extraction of their layouts (transistors and wiring capacitance) and the other four leaves from
 their schematics with estimated wire loads. Signoff's own table calls these figures "on the
@@ -79,7 +80,7 @@ Python model with those transistors.
 Curves
 ------
 
-Each figure is drawn by ``make datasheet`` from the files of the CI run of cc82787, and its caption
+Each figure is drawn by ``make datasheet`` from the files of the CI run of 73218e9, and its caption
 names the run and the source of its figures.
 
 .. figure:: datasheet/trip_codes.png
@@ -111,7 +112,8 @@ names the run and the source of its figures.
 
 .. figure:: datasheet/trip_loads.png
 
-   Step trip after trim against load at the three corners, the code trimmed at 120 Ohm.
+   Step trip after trim against load at the three corners, the code trimmed at 120 Ohm and
+   held, idle plotted at 1 MOhm.
 
 .. figure:: datasheet/layout_narsen_cmp.png
 
@@ -124,14 +126,15 @@ names the run and the source of its figures.
 Regulation loop and loads
 -------------------------
 
-The loop is specified with 4.7 nF on the rail from 60 Ohm (20 mA) to 10 kOhm, with at least
-55 degrees of margin, and at idle (1 MOhm beside the divider) with at least 45 degrees, at
-every corner. At ss_cold the bench power stage cannot carry 60 Ohm: with VIN at 1.62 V and
--20 C its driver runs into triode, the rail stays at 1.18 V with the follower gate at the
-supply, and no margin or step trip is taken there. With 47 nF the loop is not specified. At
-idle it holds only 18.6 to 19.4 degrees (a row that stands open), and runs outside CI on the
-schematic leaves gave 40 to 48 degrees at 120 Ohm, 1.2 kOhm and 10 kOhm. A 60 mV step at idle
-with 47 nF still raises no OVP edge, because the clamp catches CTRL and the loop rings down.
+The loop is specified with 4.7 nF on the rail from 60 Ohm (20 mA) to 10 kOhm and at idle
+(1 MOhm beside the divider), with at least 55 degrees of margin at every corner. Idle misses it
+by 3 to 4 degrees (a row that stands open, ``doc/failures/idle_margin_55.rst``). At ss_cold the
+bench power stage cannot carry 60 Ohm: with VIN at 1.62 V and -20 C its driver runs into
+triode, the rail stays at 1.18 V with the follower gate at the supply, and no margin or step
+trip is taken there. With 47 nF the loop is not specified. At idle it holds only 18.5 to
+19.4 degrees (a row that stands open), and runs outside CI on the schematic leaves gave 40 to
+48 degrees at 120 Ohm, 1.2 kOhm and 10 kOhm. A 60 mV step at idle with 47 nF still raises no
+OVP edge, because the clamp catches CTRL and the loop rings down.
 
 ================================  ==============  ==============  ==============
 Load, 4.7 nF                      tt              ss_cold         ff_hot
@@ -143,11 +146,35 @@ Load, 4.7 nF                      tt              ss_cold         ff_hot
 idle (1 MOhm)                     52.3 deg        52.0 deg        50.9 deg
 ================================  ==============  ==============  ==============
 
-The trim is taken at 120 Ohm, and the step trip with that code reads 113.9 to 124.9 mV from
-60 Ohm to 1.2 kOhm. At a 132 mV overshoot the zero steps CTRL down by 40 to 58 mV at 60 Ohm
-and 120 Ohm and by 70 to 110 mV at 1.2 kOhm, which leaves at least 45 mV above the clamp, and
-FB stays within 2.9 mV of its level from 300 ns after the edge. A 60 mV step at 10 kOhm
-settles within 3 mV in about 10 us with no OVP edge.
+The trim is taken at 120 Ohm, and the code is held at every load. The step trip reads:
+
+================================  ==============  ==============  ==============
+Load, 4.7 nF                      tt              ss_cold         ff_hot
+================================  ==============  ==============  ==============
+60 Ohm                            123.6 mV        no regulation   126.4 mV
+120 Ohm                           125.3 mV        122.8 mV        128.4 mV
+1.2 kOhm                          124.6 mV        123.0 mV        126.6 mV
+10 kOhm                           116.2 mV        115.0 mV        117.8 mV
+idle (1 MOhm)                     112.7 mV        111.5 mV        122.1 mV
+================================  ==============  ==============  ==============
+
+At light load the pass device cannot pull the rail down, the overshoot lasts, and OVP trips
+near the static threshold. Near full load the loop pulls the overshoot down within about 1 us,
+so the comparator needs a slightly higher step to gather its node charge. The trim centres the
+two on 120 mV. The delay from a 200 mV step reads 167 / 141 / 199 ns at 10 kOhm and 174 / 146 /
+211 ns at idle.
+
+FB is held within 3 mV for the whole 6 us after a 200 mV step at 10 kOhm at tt and ss_cold
+and for 4.6 us at idle at ss_cold, but for 1.87 us at idle at tt and not at all at 10 kOhm
+and idle at ff_hot. There idle CTRL rests 0.17 V above its 0.30 V clamp, and the zero's step
+and the integrator's ramp of a lasting 200 mV overshoot reach the clamp at once, after which FB
+rises toward SENSE/2 while OVP stays high. These rows stand open
+(``doc/failures/light_load_trip.rst``).
+
+At a 132 mV overshoot the zero steps CTRL down by 38 to 58 mV at 60 Ohm and 120 Ohm and by 71
+to 110 mV at 1.2 kOhm, which leaves at least 190 mV above the clamp, and FB stays within
+2.9 mV of its level from 300 ns after the edge. A 60 mV step at 10 kOhm settles within 3 mV in
+about 10 us with no OVP edge.
 
 Trim
 ----
@@ -161,13 +188,16 @@ pins. The production trim tool (``python3 -m narsen.trim``) does it in four step
 2. It measures the model's parameters at the same condition from block runs, takes the loop's
    response from the highest step that did not trip, and moves the model's offset until its
    midscale trip equals the measurement.
-3. It programs the code whose model trip is nearest 120 mV.
-4. It checks that 117 mV does not trip and 123 mV does (one step either side).
+3. It programs the code whose model step trip and model static trip centre on 120 mV, so that
+   a short overshoot at full load and a lasting one at light load share the window.
+4. It checks that the model's step trip for that code, less one step, does not trip, and that
+   one step more does.
 
 At the corner the ``trim`` bench then measures the release ratio on a slow current triangle
 into CTRL. A fast pass first finds both thresholds, and the triangle then crosses each at
-0.5 uA/ms inside a window around it. A trim run took 20 transients and 119 to 143 s on one
-core in the CI run of cc82787.
+0.5 uA/ms inside a window around it. A trim run took 20 to 22 transients and 228 to 306 s
+on one core in the CI run of 73218e9, over the plan's 4 minutes in eight of its fourteen
+runs. The model's block runs take 39 to 109 s of it.
 
 A midscale trip that puts 120 mV outside the trim range stops the tool with a message and no
 code. One step of the DAC is 1/40 of the threshold, about 3 mV at the rail, and the range is
@@ -181,53 +211,55 @@ The Python model (``narsen/model.py``, described in ``doc/model.rst``) gives the
 every code, temperature and supply from block runs at the same corner: R1, IREF, the DAC's
 output at every code, the comparator's offset and node charge, and the loop's sensed-current
 response after a step. It adds to the static trip R1 · I_T the follower's lag and the node
-charge integrated against the decaying overshoot. The ``model`` bench of the CI run of cc82787
+charge integrated against the decaying overshoot. The ``model`` bench of the CI run of 73218e9
 gave the figures below (comparator and DAC extracted, the other leaves schematic).
 
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss_cold     ff_hot
 ==============================================  ==========  ==========  ==========
-Model step trip at codes 0 / 16 / 31 (mV)       99.6 /      97.6 /      101.8 /
-                                                153.6 /     151.4 /     156.0 /
-                                                203.1       200.7       205.4
-Transistors' step trip at codes 0 / 16 / 31     98.5 /      96.5 /      100.2 /
-(mV)                                            154.3 /     151.8 /     156.4 /
-                                                204.2       201.6       206.6
-Largest difference (``model_trip``, at most     1.125       1.125       1.625
+Model step trip at codes 0 / 16 / 31 (mV)       83.6 /      81.6 /      86.5 /
+                                                133.8 /     131.5 /     137.0 /
+                                                180.1       177.8       183.4
+Transistors' step trip at codes 0 / 16 / 31     82.8 /      80.7 /      85.4 /
+(mV)                                            134.9 /     132.1 /     138.1 /
+                                                182.5       179.6       185.8
+Largest difference (``model_trip``, at most     2.375       1.875       2.375
 3 mV)
-Static trip at code 16, R1 · I_T (mV)           123.4       123.1       123.5
+Static trip at code 16, R1 · I_T (mV)           123.0       122.5       123.3
 DAC factor at codes 0 / 16 / 31                 0.614 /     0.611 /     0.615 /
                                                 1.020 /     1.017 /     1.023 /
                                                 1.401       1.398       1.405
-Node charge (fC)                                94.8        90.5        99.9
+Node charge (fC)                                20.5        15.8        28.9
 Offset sigma from the kit's figures (nA, and    27.8, 1.67  28.0, 1.84  25.9, 1.42
 mV at the rail)
-Comparator noise, ``.noise`` estimate (mV rms   0.319       0.329       0.301
+Comparator noise, ``.noise`` estimate (mV rms   0.318       0.328       0.300
 at the rail)
 Yield within ±12 mV after trim                  100.00%     100.00%     100.00%
-Yield within ±6 mV after trim                   100.00%     100.00%     100.00%
+Yield within ±6 mV after trim                   63.37%      69.72%      54.57%
 ==============================================  ==========  ==========  ==========
 
 The yield comes from 10,000 draws with a fixed seed at the corner's process, each with an
 offset drawn from the sigma above, a temperature from -20 to 105 C, a supply from 3.0 to 3.6 V
 and a reading error of the trim search, trimmed as the production trim does it. It covers code
 quantisation, offset, temperature and supply. It does not cover the DAC's own mismatch, a drift
-of the offset with temperature, or the noise. Over temperature the model's trip after trim at
-tt moves from 119.7 mV at -20 C to 121.1 mV at 105 C, and the transistors read 118.9, 119.6 and
-120.4 mV at -20, 27 and 105 C.
+of the offset with temperature, or the noise. The step trip at 120 Ohm is judged against
+120 mV, and the centred code puts it about 5 mV above, so the ±6 mV yield falls to 55 to 70%
+while the ±12 mV yield stays at 100%. Over temperature the model's trip after trim at tt moves
+from 124.2 mV at -20 C to 125.5 mV at 105 C, and the transistors read 124.6, 125.3 and
+126.3 mV at -20, 27 and 105 C, 0.3 mV over the stretch row's 126 mV at 105 C.
 
 The noise is an estimate from ``.noise``, because ngspice's devices make no noise in a
 transient. It is the comparator's input-referred current noise at its rising threshold
-(5.31 / 5.02 / 5.49 nA rms from 10 Hz to a noise bandwidth of 8.8 / 9.3 / 7.9 MHz) times R1.
+(5.30 / 5.01 / 5.47 nA rms from 10 Hz to a noise bandwidth of 8.7 / 9.2 / 7.8 MHz) times R1.
 
 Set beside the eight mismatch samples of the same run, the offset sigma of 27.8 nA at tt
-compares with the release ratio's spread, which the mirror offset sets: 0.236 to 0.274, a
-sample sigma of 0.0120, or 32 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
+compares with the release ratio's spread, which the mirror offset sets: 0.229 to 0.272, a
+sample sigma of 0.0140, or 37 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
 about a factor of 1.5 either way, and 30 seeds of the comparator's block bench gave about 30 nA
-(``doc/mismatch.rst``). The untrimmed trip spreads more, 148.4 to 158.4 mV with a sample
-sigma of 3.7 mV against the model's 1.67 mV, because it also carries the mismatch of the DAC's
+(``doc/mismatch.rst``). The untrimmed trip spreads more, 131.9 to 139.6 mV with a sample
+sigma of 2.8 mV against the model's 1.67 mV, because it also carries the mismatch of the DAC's
 units and of the reference converter, which the comparator's offset leaves out and the trim
-removes. After trim the samples read 117.1 to 121.4 mV, with codes 5 to 8.
+removes. After trim the samples read 123.6 to 126.9 mV, with codes 11 to 14.
 
 Planted faults
 --------------
@@ -243,8 +275,8 @@ say that it is a deliberate test bug.
      - Slip
      - Caught by
    * - ``i2_switch_parity`` (circuit)
-     - The I2 switch takes the inverted flag, in the schematic and in the layout script alike,
-       so I2 joins the threshold only after the trip and the monitor trips near 30 mV.
+     - The I2 switch takes FLAGB instead of SW, in the schematic and in the layout script alike,
+       so I2 joins the threshold only after the trip.
      - ``function_tt`` in ``signoff/narsen.toml``, which reads 0 against at least 1.
    * - ``trim_bits_swapped`` (circuit)
      - The steering switches of bits 3 and 4 take each other's trim lines, in the schematic and
@@ -255,31 +287,35 @@ say that it is a deliberate test bug.
        against at most 0.5 LSB.
    * - ``cmp_dummy_drain`` (layout)
      - A dummy's drain in the comparator's pMOS mirror row is wired to MID.
-     - LVS in ``signoff/narsen_cmp.toml``, which finds 14 pMOS in the layout against 13 in
+     - LVS in ``signoff/narsen_cmp.toml``, which finds 20 pMOS in the layout against 19 in
        the schematic.
 
-The CI run of cc82787 applied all three and reported each caught. Narsen has no logic block,
+The CI run of 73218e9 applied all three and reported each caught. Narsen has no logic block,
 so it has no logic fault.
 
 Open items
 ----------
 
-Every row of the specification is met in the CI run of cc82787. The whole circuit's
-configuration ends SIGNOFF OPEN and the two drawn blocks' end SIGNOFF PASS. Three of the
-project's rows stand in ``signoff/pending`` with their best figures: the loop margin at idle
-with 47 nF (18.6 to 19.4 degrees against 45, after three recorded attempts in
-``doc/failures/idle_47n_margin.rst``), and the loop margin and the step trip at 60 Ohm at
-ss_cold, where the bench power stage cannot carry the load
-(``doc/failures/heavy_load_supply_range.rst``). The list also holds analyses that no row
-covers: the DC operating point without a nodeset at ss, 27 C and 3.3 V and at the crossings,
-the block benches at the crossings, the rail's offset and the clamp's current in the mismatch
-samples, and the definition of the saturation margins that the trim prints. The static
-over-voltage comparator and the drawing of the other four leaves are not built yet, so a slow
-over-voltage is not reported.
+In the CI run of 73218e9 the rising trip after trim and the delay from a 200 mV step are met
+at every corner from 60 Ohm to idle, where the bench regulates. FB's hold after a 200 mV step
+is met at 120 Ohm at every corner, at 10 kOhm at tt and ss_cold and at idle at ss_cold, and
+missed at 10 kOhm at ff_hot and at idle at tt and ff_hot. The loop margin of 55 degrees is met
+from 60 Ohm to 10 kOhm and missed at idle. The whole circuit's configuration ends SIGNOFF OPEN
+and the two drawn blocks' end SIGNOFF PASS. Six rows stand in ``signoff/pending`` with their
+best figures: FB's hold at 10 kOhm and at idle (``doc/failures/light_load_trip.rst``), the loop
+margin at idle (50.9 to 52.3 degrees against 55, after three recorded attempts in
+``doc/failures/idle_margin_55.rst``), the loop margin at idle with 47 nF (18.5 to 19.4 degrees
+against 45, after three recorded attempts in ``doc/failures/idle_47n_margin.rst``), and the
+loop margin and the step trip at 60 Ohm at ss_cold, where the bench power stage cannot carry
+the load (``doc/failures/heavy_load_supply_range.rst``). The list also holds analyses that no
+row covers: the DC operating point without the nodeset and at the crossings, the block benches
+at the crossings, the rail's offset and the clamp's current in the mismatch samples, the
+definition of the saturation margins that the trim prints, the trim's run time and the stretch
+row across temperature. The static over-voltage comparator and the drawing of the other four
+leaves are not built yet, so a slow over-voltage is not reported.
 
-The midscale trip now reads about 154 mV, because the zero lets the overshoot's sensed
-current fall from its peak at once after the edge, and the trim takes code 6 (5 to 8 across the samples). That leaves 15 to
-24 mV of the DAC's range below the trimmed code for mismatch, against 33 mV before the zero.
+The midscale trip reads about 135 mV and the trim takes code 13 (11 to 14 across the samples),
+which leaves 33 to 42 mV of the DAC's range below the trimmed code for mismatch.
 
 Making the figures
 ------------------
@@ -287,7 +323,7 @@ Making the figures
 The figures and the table of results are generated from a finished sign-off run. Run
 ``signoff run signoff/narsen.toml`` first (``.ci/run`` does), then::
 
-    make datasheet RUN="CI run of cc82787"
+    make datasheet RUN="CI run of 73218e9"
 
 This builds the layouts, reads ``build/signoff/narsen`` (set ``SIGNOFF_BUILD`` to read another
 folder) and writes the figures to ``doc/datasheet/`` and the table to

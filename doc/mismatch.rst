@@ -24,10 +24,10 @@ the DAC adds about 0.003 to the ratio sigma.
 Block run
 ---------
 
-The block bench ``cmp_static`` holds the comparator node on either side of the inverter
-threshold and reads the rising and the falling threshold from the held node's current, with
-CTRL at 1.1 V, a stand-in for the bias line and the DAC at midscale. Thirty seeds at tt were
-run on the schematic with::
+The block bench ``cmp_static`` holds the comparator node 50 mV above and 0.2 V below the
+decision stage's threshold and reads the rising and the falling threshold from the held node's
+current, with CTRL at 1.1 V, a stand-in for the bias line and the DAC at midscale. Thirty seeds
+at tt were run on the schematic of revision 73218e9 with::
 
     for seed in $(seq 1 30); do
       python3 tools/runblock.py benches/blocks/cmp_static.sp --corner tt --seed $seed \
@@ -37,16 +37,17 @@ run on the schematic with::
 ==============================  ===========================
 Figure                          30 seeds, tt, schematic
 ==============================  ===========================
-Release ratio, mean             0.2502
+Release ratio, mean             0.2479
 Release ratio, sigma            0.0111
-Release ratio, range            0.2317 to 0.2816
-Rising threshold, mean          2.051 uA
-Rising threshold, sigma         42.8 nA
+Release ratio, range            0.2291 to 0.2789
+Rising threshold, mean          2.045 uA
+Rising threshold, sigma         42.7 nA
 ==============================  ===========================
 
 The sigma of the rising threshold includes the absolute error of I1 + I2, which the trim
 removes. The ratio sigma of 0.0111 corresponds to an offset sigma of about 30 nA, against the
-26 nA that the table above predicts for the two pairs. Sinks of 20.8/20 um gave a sigma of
+26 nA that the table above predicts for the two pairs. The comparator before its clamped
+decision stage gave 0.2502, 0.0111 and 0.2317 to 0.2816 in the same bench. Sinks of 20.8/20 um gave a sigma of
 0.0071 in the same bench, but they made the sink gate line too slow for the FB hold.
 
 The same cell before the sizes above (sinks at gm/ID 4 under small cascodes) gave a ratio
@@ -59,26 +60,25 @@ Whole circuit
 the eight fixed mismatch samples at tt, with the release ratio from the slow current triangle
 in the closed loop.
 
-The eight samples at tt, on the schematic, in the CI run of revision 070e532 (which adds the
-pull-down on CTRL, the replica catch and the start-up sequencer to the sizes above, and so draws
-other mismatch values than earlier runs), gave:
+The eight samples at tt in the CI run of revision 73218e9, with the comparator and the DAC
+extracted and the comparator's clamped decision stage, gave:
 
 ======  ====  ===============  =============
 Sample  Code  Trip after trim  Release ratio
 ======  ====  ===============  =============
-1       13    119.875 mV       0.2357
-2       11    120.125 mV       0.2399
-3       12    120.875 mV       0.2512
-4       13    122.625 mV       0.2478
-5       12    121.125 mV       0.2533
-6       11    119.375 mV       0.2560
-7       12    121.625 mV       0.2439
-8       11    121.875 mV       0.2667
+1       14    126.172 mV       0.2452
+2       12    124.139 mV       0.2548
+3       12    124.171 mV       0.2722
+4       13    126.086 mV       0.2621
+5       14    126.933 mV       0.2292
+6       12    126.449 mV       0.2633
+7       13    124.300 mV       0.2447
+8       11    123.598 mV       0.2643
 ======  ====  ===============  =============
 
-Every sample lies inside the window of 0.21 to 0.29. The eight ratios have a mean of 0.249 and
-a sigma of 0.010, and the same run gave 0.2549 without mismatch. The whole-circuit sigma rests
+Every sample lies inside the window of 0.21 to 0.29. The eight ratios have a mean of 0.2545 and
+a sigma of 0.0140, and the same run gave 0.2519 without mismatch. The whole-circuit sigma rests
 on eight samples only, which fix a sigma to about ±30 %. It is also taken at the trimmed code
-(11 to 13), where both thresholds are about 12 % smaller than at midscale, so the same offset
-moves the ratio more. An earlier ``signoff sim`` run of the same sizes, before the pull-down,
-the catch and the sequencer were added, gave 0.2461 to 0.2822 (mean 0.263, sigma 0.011).
+(11 to 14), where both thresholds are 5 to 12 % smaller than at midscale, so the same offset
+moves the ratio more. The schematic run of revision 070e532, with the plain inverter, gave
+0.2357 to 0.2667 (mean 0.249, sigma 0.010).

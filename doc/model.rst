@@ -26,7 +26,7 @@ comparator decides. After a step ΔV the follower's current drops by ΔV · h(t)
 sensed current per volt of step. Its final value would be 1/R1, but it rises within a few tens
 of nanoseconds, overshoots 1/R1 by about five percent and then falls as the rail comes down:
 to 90% of its peak within 0.15 us, to half at 1.0 us and to a quarter at 2.4 us at tt (``model``
-bench of the CI run of cc82787, codes 0, 16 and 31 alike). The zero in series with CINT steps
+bench of the CI run of cc82787, codes 0, 16 and 31 alike; the loop has not changed since). The zero in series with CINT steps
 CTRL at the edge, so the fall starts at once. Without it h held near its peak for about 200 ns.
 The decay time from half to a quarter of the peak is 1.98 / 2.43 / 1.65 us at tt / ss_cold /
 ff_hot. The comparator's node integrates the excess of the sensed current over I_T and trips
@@ -41,9 +41,9 @@ current that decays as exp(−t/τ) from ΔV/R1, this gives the closed form
 
 which ``model.exponential_shift`` keeps for reference. The measured h is not an exponential:
 with that decay time and the measured node charge, the closed form puts the step trip at code
-16 at 150.0 / 147.6 / 152.2 mV against the model's 153.6 / 151.4 / 156.0 mV and the
-transistors' 154.3 / 151.8 / 156.4 mV (same run), so the model integrates the measured
-response. The bench prints the trip in three terms: the static trip, the follower's lag
+16 at 135.3 / 132.7 / 138.7 mV against the model's 133.8 / 131.5 / 137.0 mV and the
+transistors' 134.9 / 132.1 / 138.1 mV (``model`` bench of the CI run of 73218e9), so the model
+integrates the measured response. The bench prints the trip in three terms: the static trip, the follower's lag
 (I_T over the peak of h, less the static trip, negative where h overshoots 1/R1) and the
 node-charge term (the rest).
 
@@ -62,8 +62,8 @@ IREF                   the string voltage RSTR over 5 R1, from the reference con
 D(code)                the DAC at every code, biased by the reference converter, its outputs
                        held at the comparator's SNS level
 I_off                  the comparator's rising threshold with the DAC at code 16 and CTRL at its
-                       regulation level, TRIP held 0.2 V above the inverter's threshold, less
-                       I1 + I2 of the DAC run at code 16
+                       regulation level, TRIP held 50 mV above the decision stage's threshold,
+                       below the clamp XFP's conduction, less I1 + I2 of the DAC run at code 16
 h(t)                   the whole circuit at code 31, one step just under the trip (1.05 times the
                        nominal static trip of codes 0, 16 and 31 at the corner, of code 16 at the
                        other conditions), the follower's drain current against time
@@ -83,18 +83,19 @@ transient. The model refers it to the rail by R1.
 
 The node charge takes the most runs of a set. The first run drives the comparator with a peak
 of twice the threshold, and it must trip, because the lowest peak that trips sits near 1.3
-times the threshold since the integrator has its zero. The excess charge that its input has carried when
-OVP rises is more than Q, because the input keeps charging the node while it slews, so the
-halving starts between the peaks whose excess charge is that charge and half of it. It stops
-once the bracket is 0.3% of the threshold wide (0.4/2⁷ of the threshold). An end of the
-bracket that no run has confirmed is then run, and a run that contradicts it opens the bracket
-to the threshold or to the first run's peak. Each run stops
+times the threshold. The excess charge that its input has carried when OVP rises is more than
+Q, because the input keeps charging the node while it slews and while the decision stage
+turns, so the halving starts between the peaks whose excess charge is that charge and half of
+it. The decision stage's fixed delay takes several times Q at that large overdrive, so the
+first bracket can lie wholly above the trip: as soon as a middle trips, the bracket's bottom
+is run, and while it trips the bracket moves down to the peak whose excess charge is half of
+the bottom's. The halving stops once the bracket is 0.3% of the threshold wide (0.4/2⁷ of the
+threshold). An end of the bracket that no run has confirmed is then run, and a run that
+contradicts it opens the bracket to the threshold or to the first run's peak. Each run stops
 at the trip, or 0.5 us after its input has fallen below the threshold for the last time,
-because the node only discharges after that. A set takes six or seven runs, each ending by
-about 0.9 us, where eight runs of up to 2.05 us were needed before. In the trim run at tt on
-the extracted comparator and DAC of revision dac3d16 (``python3 -m narsen.trim --corner tt``),
-Q came out as 94.6 fC in seven runs, against 94.1 fC in eight runs on revision 9559687, a
-difference within the resolution.
+because the node only discharges after that. In the CI run of 73218e9 a set took ten or
+eleven runs, and Q came out as 15.7 to 28.9 fC across the corners and the sets, where it was
+about 94 fC with the plain inverter (CI run of cc82787).
 
 The bench measures a full set at the corner's own temperature and supply, and sets with one
 response at -20, 27 and 105 C (3.3 V) and at 3.0 and 3.6 V (27 C). Between them the model
@@ -109,7 +110,9 @@ Yield
 a temperature from -20 to 105 C, a supply from 3.0 to 3.6 V and a reading error of the trim
 search (uniform over its 0.25 mV resolution). It is trimmed at 27 C and 3.3 V as the production
 trim does it, and its trip with the code held is compared with 120 mV. The bench prints the
-share inside ±12 mV (the specification's window) and inside ±6 mV (the stretch window). The
+share inside ±12 mV (the specification's window) and inside ±6 mV (the stretch window).
+The code is chosen as the production trim chooses it, centred on the static trip and the step
+trip, so the step trip at 120 Ohm sits about half their difference above 120 mV. The
 draw covers code quantisation, offset, temperature and supply. It does not cover the DAC's own
 mismatch, the offset's drift with temperature or the noise, which the bench prints beside it.
 
@@ -120,8 +123,11 @@ Production trim
 parameters at the same condition (block runs of the design at the run's process, without a
 mismatch draw, and the loop's response from the highest midscale step that did not trip),
 finds the offset that brings the model's midscale trip onto the measurement, and takes the
-code whose model trip is nearest 120 mV. It then programs the pins, checks that the trip lies
-within one step either side, and holds the code at the corner. A midscale trip that puts
+code whose model step trip and model static trip have their mean nearest 120 mV. A lasting
+overshoot at light load trips near the static trip and a short one near full load at the step
+trip, so the centred code shares the window between them. It then programs the pins, checks
+that the model's step trip for that code lies within one step either side, starts the search
+at the corner from that trip, and holds the code at the corner. A midscale trip that puts
 120 mV outside the trim range stops the tool with a message and no code.
 
 Run it at one corner outside signoff with::

@@ -1,11 +1,12 @@
 Idle margin with 47 nF
 ======================
 
-The regulation loop must hold at least 55 degrees from 60 Ohm to 10 kOhm with 4.7 nF, and at
-least 45 degrees at idle (1 MOhm beside the divider) with 4.7 nF and with 47 nF. The zero of
-``narsen_ea`` (150 kOhm of rppd with the CTRL-driven pMOS XPZ across it) meets every load but
-the last: the ``loop_loads`` bench gives 19.4 / 19.2 / 18.6 degrees at idle with 47 nF (tt /
-ss_cold / ff_hot, CI run of cc82787).
+The regulation loop must hold at least 55 degrees from 60 Ohm to idle (1 MOhm beside the
+divider) with 4.7 nF, and at least 45 degrees at idle with 47 nF. The zero of ``narsen_ea``
+(150 kOhm of rppd with the CTRL-driven pMOS XPZ across it) meets every load from 60 Ohm to
+10 kOhm but misses idle with 4.7 nF (``idle_margin_55.rst``) and with 47 nF: the
+``loop_loads`` bench gives 19.4 / 19.2 / 18.5 degrees at idle with 47 nF (tt / ss_cold /
+ff_hot, CI run of 73218e9).
 
 Cause
 -----

@@ -34,3 +34,7 @@ Fix
 None in the circuit. The zero stays as it is, and the trim takes the shift out at 120 Ohm.
 The rows ``step_trip_60ohm``, ``step_trip_120ohm`` and ``step_trip_1k2`` hold the trip after
 trim at each load to 108 to 132 mV at every corner.
+
+Since then the comparator's clamped decision stage (``light_load_trip.rst``) cut the node
+charge to about 20 fC, and the midscale trip reads about 135 mV with code 13 (CI run of
+73218e9).
