@@ -49,8 +49,8 @@ The crossings are:
 Results
 -------
 
-Every block bench ran and printed its figures at every crossing. No block stopped working, so
-no new row was needed.
+Every block bench ran and printed its figures at every crossing, in the run of revision 0ee4919.
+No block stopped working, so no new row was needed.
 
 .. list-table::
    :header-rows: 1
@@ -63,26 +63,26 @@ no new row was needed.
      - tt_res_wcs
      - tt_res_bcs
    * - ``amp_loop`` regulation margin (deg)
-     - 76.4
-     - 69.4
-     - 72.1
-     - 74.8
-     - 72.7
-     - 72.6
+     - 95.2
+     - 97.6
+     - 98.9
+     - 94.4
+     - 93.8
+     - 97.8
    * - ``amp_loop`` margin at the amplifier input (deg)
-     - 80.2
-     - 62.8
-     - 62.5
-     - 81.1
-     - 71.2
-     - 70.9
+     - 75.8
+     - 62.4
+     - 62.3
+     - 76.6
+     - 67.7
+     - 69.0
    * - ``amp_loop`` amplifier crossover, follower at its lowest current (MHz)
-     - 5.39
-     - 3.32
-     - 3.20
-     - 5.64
-     - 5.24
-     - 3.83
+     - 4.66
+     - 2.84
+     - 2.74
+     - 4.88
+     - 4.52
+     - 3.30
    * - ``iref_op`` IREF (uA)
      - 1.831
      - 2.188
@@ -98,12 +98,12 @@ no new row was needed.
      - 0.76
      - 0.78
    * - ``iref_loop`` margin (deg)
-     - 67.3
-     - 74.9
-     - 75.3
-     - 66.5
-     - 69.9
-     - 71.8
+     - 68.1
+     - 75.4
+     - 75.9
+     - 67.4
+     - 70.6
+     - 72.5
    * - ``iref_startup`` settling (us)
      - 1.03
      - 1.05
@@ -111,20 +111,27 @@ no new row was needed.
      - 1.03
      - 1.05
      - 1.02
-   * - ``cmp_trip`` delay from a 200 mV step (ns)
-     - 84
-     - 86
-     - 88
-     - 82
-     - 85
-     - 85
-   * - ``cmp_trip`` comparator node charge (fC)
-     - 25.5
-     - 26.5
-     - 27.2
-     - 24.4
-     - 27.5
-     - 27.5
+   * - ``cmp_trip`` delay from a 3.33 uA step (ns)
+     - 94
+     - 103
+     - 92
+     - 106
+     - 97
+     - 97
+   * - ``cmp_static`` rising threshold at midscale (uA)
+     - 2.049
+     - 2.052
+     - 2.033
+     - 2.065
+     - 2.051
+     - 2.051
+   * - ``cmp_static`` release ratio
+     - 0.251
+     - 0.255
+     - 0.254
+     - 0.254
+     - 0.253
+     - 0.253
    * - ``trim_dac`` I1 + I2 at code 16 (uA)
      - 2.046
      - 2.039
@@ -134,17 +141,18 @@ no new row was needed.
      - 2.042
    * - ``trim_dac`` range (share of nominal)
      - 0.60 to 1.37
-     - 0.60 to 1.38
+     - 0.60 to 1.37
      - 0.60 to 1.38
      - 0.60 to 1.37
      - 0.60 to 1.37
      - 0.60 to 1.37
 
-Note that the amplifier's crossover with the follower at its lowest current is 5.2 to 5.6 MHz
-at the cold and typical crossings and 3.2 to 3.8 MHz at the hot ones (4.5 MHz at tt itself),
-below the plan's budget of 10 MHz at tt and 6 MHz at
-ss_cold. The hold passes at every corner anyway (2.77 us at ff_hot is the smallest), so the
-shortfall stands in ``signoff/pending`` as a budget miss and not as a failed row.
+Note that the amplifier's crossover with the follower at its lowest current is 4.5 to 4.9 MHz
+at the cold and typical crossings and 2.7 to 3.3 MHz at the hot ones, below the plan's budget
+of 10 MHz at tt and 6 MHz at ss_cold. The hold at 120 Ohm passes at every corner anyway
+(4.995 us, the whole run).
 
-The ``cmp_trip`` figures were taken after a fix of its measures, which first compared against a
-supply vector that the deck had not saved.
+``cmp_trip`` also prints a charge, the current into TRIP integrated until the node crosses half
+the supply. Since the clamp XFP takes the excess at rest, that integral holds the clamp's
+current and no longer reads the node charge, so the table leaves it out. The ``model`` bench
+measures the node charge against the loop's response instead.
