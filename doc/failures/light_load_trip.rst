@@ -69,8 +69,18 @@ Status
 ------
 
 FB's hold after a 200 mV step still misses at 10 kOhm at ff_hot (0 us) and at idle at tt
-(1.87 us) and ff_hot (0 us). A hold of 2 us at idle needs CTRL to fall by the zero's step
-and a 2 us ramp, about 0.3 V at tt, while the bench holds idle CTRL at 0.47 V at ff_hot and
-XM10 needs about 0.25 V. A smaller zero at light load would free the room but lowers the
-idle margin, which already misses (``idle_margin_55.rst``). The rows ``fb_hold_10k`` and
-``fb_hold_idle`` stay in ``signoff/pending``.
+(1.87 us) and ff_hot (0 us) in the CI run of 73218e9. A hold of 2 us at idle needs CTRL to
+fall by the zero's step and a 2 us ramp, about 0.3 V at tt, while the bench holds idle CTRL
+at 0.47 V at ff_hot. The hold was tried at three clamp levels, with ``ctrl_range`` on the
+comparator and the DAC extracted:
+
+1. The clamp at 0.45 V (revision 26ea832): 1.07 / 6.00 / 0 us at 10 kOhm and 0 / 2.13 / 0 us
+   at idle (tt / ss_cold / ff_hot).
+2. The clamp at 0.33 V (schematic, a trial copy): 6.00 / 6.00 / 0 us at 10 kOhm and 1.47 /
+   4.08 / 0 us at idle.
+3. The clamp at 0.30 V (kept): 6.00 / 6.00 / 0 us at 10 kOhm and 1.87 / 4.60 / 0 us at idle.
+
+A lower clamp would leave XM10 under 50 mV over its saturation voltage at ff_hot (65 mV at
+0.30 V). A smaller zero at light load would free the room but lowers the idle margin, which
+already misses (``idle_margin_55.rst``). The rows ``fb_hold_10k`` and ``fb_hold_idle`` stay in
+``signoff/pending``.
