@@ -71,8 +71,8 @@ Status
 FB's hold after a 200 mV step still misses at 10 kOhm at ff_hot (0 us) and at idle at tt
 (1.87 us) and ff_hot (0 us) in the CI run of 73218e9. A hold of 2 us at idle needs CTRL to
 fall by the zero's step and a 2 us ramp, about 0.3 V at tt, while the bench holds idle CTRL
-at 0.47 V at ff_hot. The hold was tried at three clamp levels, with ``ctrl_range`` on the
-comparator and the DAC extracted:
+at 0.47 V at ff_hot. The hold was tried at three clamp levels with ``ctrl_range``, on the
+comparator and the DAC extracted unless a line says otherwise:
 
 1. The clamp at 0.45 V (revision 26ea832): 1.07 / 6.00 / 0 us at 10 kOhm and 0 / 2.13 / 0 us
    at idle (tt / ss_cold / ff_hot).
