@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PYTHON
 LAYOUTS := narsen_cmp narsen_trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function hold loop loop_loads light_step startup startup_ramp idle overshoot trim ctrl_range
+BENCHES := function hold loop loop_loads light_step startup startup_ramp idle overshoot trim ctrl_range idle_trip
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold tt_res_wcs tt_res_bcs
 

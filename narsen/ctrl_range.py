@@ -30,17 +30,18 @@ def operating_point(bench, code, vdd, load):
             for name in ("rail", "ctrl", "xdut.xcore.xout.vcl")}
 
 
-def regulates(load, point):
-    if abs(point["rail"] - 1.2) > REGULATION_BAND:
+def regulates(load, point, level=1.2):
+    """Whether the rail sits at its regulated level, 1.2 V or a mismatch sample's own."""
+    if abs(point["rail"] - level) > REGULATION_BAND:
         log(f"{load:g} Ohm: the rail sits at {point['rail']:.4f} V with CTRL at "
             f"{point['ctrl']:.3f} V, out of regulation, so no step is taken")
         return False
     return True
 
 
-def step_trip(bench, code, vdd, load, point, predicted, run=None):
+def step_trip(bench, code, vdd, load, point, predicted, run=None, level=1.2):
     """Rising trip of the step search at a load, or None where the rail does not regulate."""
-    if not regulates(load, point):
+    if not regulates(load, point, level):
         return None
     options = {} if run is None else {"run": run}
     trip, _ = find_trip(lambda s: trips(bench, code, s, vdd, f"rload={load:g}", **options),
