@@ -11,10 +11,10 @@ XM8C TRIP PCAS MID VDD sg13_hv_pmos w=4u l=1u  $ gm/ID 7, holds MID about 0.6 V 
 
 * Sink and replica
 * Put the sink straight on CTRL, because a cascode below CTRL's floor leaves no headroom for both devices.
-XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ gm/ID 8 at 2 uA, 208 um2 with XM10B, long for a flat current over CTRL
-XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ second instance, its own mismatch draw
-XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ replica of XM10A
-XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=10.4u l=10u  $ replica of XM10B
+XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ gm/ID 11.8 at 2 uA, 58 mV over its saturation voltage at the 0.24 V clamp at ff_hot, long for a flat current over CTRL
+XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ second instance, its own mismatch draw
+XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ replica of XM10A
+XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ replica of XM10B
 XM11C TRIP NCAS REPLICA VSS sg13_hv_nmos w=6u l=1u  $ gm/ID 14, holds REPLICA at NREF
 XMK VDD NREF REPLICA VSS sg13_hv_nmos w=8u l=1u  $ off at NREF, catches REPLICA near 0.15 V once the comparator trips
 
@@ -60,7 +60,7 @@ XIP4 SW FLAGB VDD VDD sg13_hv_pmos w=1u l=0.5u
 
 * Sink gate line
 XPB1 NGATE PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
-XNB NGATE NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ one eighth of the sink, 0.5 uA for 4 uA
+XNB NGATE NGATE VSS VSS sg13_hv_nmos w=7.8u l=12u  $ one eighth of the sink, 0.5 uA for 4 uA
 
 * Replica drain level
 XPB2 NCAS PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA
@@ -69,5 +69,5 @@ XNRF NREF NREF VSS VSS sg13_hv_nmos w=2u l=10u  $ about 0.8 V, leaves XM11C room
 
 * pMOS cascode bias
 XPR1 PCAS PCAS VDD VDD sg13_hv_pmos w=0.5u l=20u  $ strong inversion at 0.5 uA, one VSG 0.6 V above XM8C's
-XNS PCAS NGATE VSS VSS sg13_hv_nmos w=2.6u l=10u  $ one eighth of the sink
+XNS PCAS NGATE VSS VSS sg13_hv_nmos w=7.8u l=12u  $ one eighth of the sink
 .ends narsen_cmp

@@ -16,20 +16,19 @@ XCC CZ EAO cap_cmim w=12.3u l=12.3u  $ 227 fF, GBW 14 MHz with the 20 uS input p
 XMF SNS gate CTRL VSS sg13_hv_nmos w=24u l=1u  $ gm/ID 22 at 4 uA, stays in weak inversion down to 0.7 uA
 
 * Clamp reference
-* Take 0.30 V from a PBIAS unit across ten R1 units, so the level tracks the rppd corner.
-* The level sits 0.17 V under idle CTRL at ff_hot, so the zero's step at an overshoot near the
-* trip stays above it, and XM10 keeps about 60 mV over its saturation voltage there.
+* Take 0.24 V from a PBIAS unit across eight R1 units, so the level tracks the rppd corner.
+* At idle at ff_hot the zero's step at an overshoot near the trip takes CTRL to about 0.2 V
+* within 150 ns, so the clamp sits as low as the sink XM10 allows, and FB stays held while the
+* comparator decides. XM10 keeps about 65 mV over its saturation voltage there.
 XMR VCL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA into the string
-XRC1 VCL VC1 VSS rppd w=1u l=233.3u  $ R1 unit, ten give 0.30 V
+XRC1 VCL VC1 VSS rppd w=1u l=233.3u  $ R1 unit, eight give 0.24 V
 XRC2 VC1 VC2 VSS rppd w=1u l=233.3u
 XRC3 VC2 VC3 VSS rppd w=1u l=233.3u
 XRC4 VC3 VC4 VSS rppd w=1u l=233.3u
 XRC5 VC4 VC5 VSS rppd w=1u l=233.3u
 XRC6 VC5 VC6 VSS rppd w=1u l=233.3u
 XRC7 VC6 VC7 VSS rppd w=1u l=233.3u
-XRC8 VC7 VC8 VSS rppd w=1u l=233.3u
-XRC9 VC8 VC9 VSS rppd w=1u l=233.3u
-XRC10 VC9 VSS VSS rppd w=1u l=233.3u
+XRC8 VC7 VSS VSS rppd w=1u l=233.3u
 
 * Clamp comparator
 * Only the excess of the CTRL side over the reference side reaches the sink, so the clamp draws nothing above its level.

@@ -7,13 +7,15 @@ from rows import PITCH, TAP_OFFSET, Block, channel_tracks
 # Rows from bottom to top
 # Each device is (name, w, l, left net, gate net, right net), with an optional extra gap before it.
 # The PCell draws a source or drain column at each side of the gate, and LVS may swap them.
+SINK_W = 31.2
+SINK_L = 12
 MATCHED_N = [
-    ("DN1", 10.4, 10, "VSS", "VSS", "VSS"),
-    ("XM10A", 10.4, 10, "VSS", "NGATE", "CTRL"),
-    ("XM11A", 10.4, 10, "VSS", "NGATE", "REPLICA"),
-    ("XM11B", 10.4, 10, "REPLICA", "NGATE", "VSS"),
-    ("XM10B", 10.4, 10, "CTRL", "NGATE", "VSS"),
-    ("DN2", 10.4, 10, "VSS", "VSS", "VSS"),
+    ("DN1", SINK_W, SINK_L, "VSS", "VSS", "VSS"),
+    ("XM10A", SINK_W, SINK_L, "VSS", "NGATE", "CTRL"),
+    ("XM11A", SINK_W, SINK_L, "VSS", "NGATE", "REPLICA"),
+    ("XM11B", SINK_W, SINK_L, "REPLICA", "NGATE", "VSS"),
+    ("XM10B", SINK_W, SINK_L, "CTRL", "NGATE", "VSS"),
+    ("DN2", SINK_W, SINK_L, "VSS", "VSS", "VSS"),
 ]
 # The gaps open a lane for FLAG's spine between XIN1 and XHN and between XIP1 and XIP2A, and
 # put the FLAG stubs of XIN1 and XIP1, and the VDD stubs of XIN2F and XIP4, on one x each.
@@ -30,8 +32,8 @@ OTHER_N = [
     ("XNCB", 0.75, 1, "NCAS", "NCAS", "NREF"),
     ("XMK", 8, 1, "VDD", "NREF", "REPLICA"),
     ("XNRF", 2, 10, "NREF", "NREF", "VSS"),
-    ("XNB", 2.6, 10, "NGATE", "NGATE", "VSS"),
-    ("XNS", 2.6, 10, "VSS", "NGATE", "PCAS"),
+    ("XNB", 7.8, SINK_L, "NGATE", "NGATE", "VSS"),
+    ("XNS", 7.8, SINK_L, "VSS", "NGATE", "PCAS"),
 ]
 OTHER_P = [
     ("XM8C", 4, 1, "MID", "PCAS", "TRIP"),
@@ -87,7 +89,7 @@ def main(path):
     # Stack channels and rows
     c0_top = channel_tracks(block, "C0", CHANNELS["C0"], 0.0)
     n1_bottom = c0_top + 1.1
-    n1_top = n1_bottom + 10.4
+    n1_top = n1_bottom + SINK_W
     c1_top = channel_tracks(block, "C1", CHANNELS["C1"], n1_top + TAP_OFFSET)
     n2_top = c1_top + 1.1 + tallest["N2"]
     c2_top = channel_tracks(block, "C2", CHANNELS["C2"], n2_top + TAP_OFFSET)
@@ -105,8 +107,11 @@ def main(path):
     p1 = block.row("p", MATCHED_P, p1_top, +1, "C4", "C3")
 
     # Tie the substrate above each long nMOS and at the row ends
+    # The sinks are too tall for ties on one side to reach their far end, so tie below them too,
+    # clear of the gate contact.
     for name, x, y, w, l in n1:
         block.tap("n", "C1", x + 0.34 + l / 2, n1_top + TAP_OFFSET)
+        block.tap("n", "C0", x + 2.0, n1_bottom - TAP_OFFSET - 0.5)
     for name, x, y, w, l in n2:
         if l >= 10:
             block.tap("n", "C2", x + 0.34 + l / 2, n2_top + TAP_OFFSET)

@@ -199,9 +199,9 @@ def write_extracted(folder, lines):
 
 
 EXTRACTED = [
-    "X0 VSS VSS VSS VSS sg13_hv_nmos w=10.4u l=10u",
-    "X1 VSS ngate ctrl VSS sg13_hv_nmos ad=3.5p w=10.4u l=10u",
-    "X2 replica ngate VSS VSS sg13_hv_nmos w=10.4u l=10u",
+    "X0 VSS VSS VSS VSS sg13_hv_nmos w=31.2u l=12u",
+    "X1 VSS ngate ctrl VSS sg13_hv_nmos ad=10.6p w=31.2u l=12u",
+    "X2 replica ngate VSS VSS sg13_hv_nmos w=31.2u l=12u",
     "X3 replica ncas trip VSS sg13_hv_nmos w=6u l=1u",
     "X4 VDD SNS SNS VDD sg13_hv_pmos w=7u l=7u",
     "X5 mid SNS VDD VDD sg13_hv_pmos w=7u\n+ l=7u",
