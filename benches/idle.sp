@@ -10,11 +10,6 @@ Vdd vdd 0 {vdd}
 Vstep sense rail PWL(0 0 20u 0 20.01u 0.06 170u 0.06 170.01u 0)
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/nodeset.spice
-
-* Lead CTRL toward its idle level too
-* With the 0.24 V clamp the DC operating point at ff_hot failed without it, and the 100 us
-* fallback left the 47 nF rail at 1.48 V, which takes milliseconds to fall at idle.
-.nodeset v(ctrl)=0.5
 Xpower ctrl rail vin 0 power_stage rload=1Meg cload=47n
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

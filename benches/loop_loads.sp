@@ -10,11 +10,6 @@ Vsense sense overshoot DC 0 AC 0
 Vstep overshoot rail PWL(0 0 0.5u 0 0.51u {step})
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/nodeset.spice
-
-* Lead CTRL toward its light-load level too
-* With the 0.24 V clamp the DC operating point at idle at ff_hot failed without it, and the
-* 100 us fallback left the 47 nF rail at 1.48 V. The heavy loads converge from it as well.
-.nodeset v(ctrl)=0.5
 Xpower ctrl rail vin 0 power_stage rload={rl} cload={cl}
 Xdut vdd 0 vref sense ctrl ovp trim4 trim3 trim2 trim1 trim0 narsen
 .option method=gear reltol=1e-4

@@ -11,7 +11,7 @@ XM8C TRIP PCAS MID VDD sg13_hv_pmos w=4u l=1u  $ gm/ID 7, holds MID about 0.6 V 
 
 * Sink and replica
 * Put the sink straight on CTRL, because a cascode below CTRL's floor leaves no headroom for both devices.
-XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ gm/ID 11.8 at 2 uA, 58 mV over its saturation voltage at the 0.24 V clamp at ff_hot, long for a flat current over CTRL
+XM10A CTRL NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ gm/ID 11.8 at 2 uA, 57 mV over its saturation voltage at the 0.24 V clamp at ff_hot, long for a flat current over CTRL
 XM10B CTRL NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ second instance, its own mismatch draw
 XM11A REPLICA NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ replica of XM10A
 XM11B REPLICA NGATE VSS VSS sg13_hv_nmos w=31.2u l=12u  $ replica of XM10B

@@ -17,9 +17,10 @@ XMF SNS gate CTRL VSS sg13_hv_nmos w=24u l=1u  $ gm/ID 22 at 4 uA, stays in weak
 
 * Clamp reference
 * Take 0.24 V from a PBIAS unit across eight R1 units, so the level tracks the rppd corner.
-* At idle at ff_hot the zero's step at an overshoot near the trip takes CTRL to about 0.2 V
-* within 150 ns, so the clamp sits as low as the sink XM10 allows, and FB stays held while the
-* comparator decides. XM10 keeps about 65 mV over its saturation voltage there.
+* At idle at ff_hot the zero's step at an overshoot near the trip takes CTRL from 0.47 V down to
+* 0.26 to 0.30 V, so the clamp sits as low as the sink XM10 allows and only the integrator's
+* ramp reaches it, after the comparator has decided. XM10 keeps 57 mV over its saturation
+* voltage there.
 XMR VCL PBIAS VDD VDD sg13_hv_pmos w=2u l=8u  $ PBIAS unit, 0.5 uA into the string
 XRC1 VCL VC1 VSS rppd w=1u l=233.3u  $ R1 unit, eight give 0.24 V
 XRC2 VC1 VC2 VSS rppd w=1u l=233.3u
