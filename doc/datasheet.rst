@@ -33,8 +33,8 @@ VSS             ground     0 V               every block
 VREF            input      0.6 V             reference, to the amplifier and the current
                                              converter
 SENSE           input      1.2 V             top of the R1/R2 divider, tied to the rail
-CTRL            output     0.30 to 1.4 V     amplifier output to the power stage, at least
-                                             0.45 V in regulation, clamped at 0.30 V
+CTRL            output     0.24 to 1.4 V     amplifier output to the power stage, at least
+                                             0.45 V in regulation, clamped at 0.24 V
 OVP             output     VSS or VDD        high while the rail is over
 TRIM4 to TRIM0  input      VSS or VDD        trim code, held by the chip, midscale 10000
 ==============  =========  ================  ==================================================
@@ -62,13 +62,13 @@ overshoots when it comes and OVP stays held low.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, rppd and cap_cmim at their worst
 case) and ff_hot (3.6 V, 105 C, passives at their best case). Mismatch runs eight fixed seeds
-at tt.
+at tt, and six at ff_hot for the step trip at idle.
 
 Characteristics
 ---------------
 
 The table below holds every row of the specification and of the project, with its minimum,
-typical and maximum over the corners and samples of the CI run of 73218e9. In that run every
+typical and maximum over the corners and samples of the CI run of 40d82c7. In that run every
 whole-circuit bench simulates the comparator ``narsen_cmp`` and the DAC ``narsen_trim`` from the
 extraction of their layouts (transistors and wiring capacitance) and the other four leaves from
 their schematics with estimated wire loads. Signoff's own table calls these figures "on the
@@ -80,7 +80,7 @@ Python model with those transistors.
 Curves
 ------
 
-Each figure is drawn by ``make datasheet`` from the files of the CI run of 73218e9, and its caption
+Each figure is drawn by ``make datasheet`` from the files of the CI run of 40d82c7, and its caption
 names the run and the source of its figures.
 
 .. figure:: datasheet/trip_codes.png
@@ -141,7 +141,7 @@ Load, 4.7 nF                      tt              ss_cold         ff_hot
 ================================  ==============  ==============  ==============
 60 Ohm                            93.0 deg        no regulation   94.2 deg
 120 Ohm                           95.8 deg        95.2 deg        97.8 deg
-1.2 kOhm                          74.0 deg        75.5 deg        71.6 deg
+1.2 kOhm                          74.0 deg        75.5 deg        71.5 deg
 10 kOhm                           65.0 deg        66.4 deg        63.9 deg
 idle (1 MOhm)                     52.3 deg        52.0 deg        50.9 deg
 ================================  ==============  ==============  ==============
@@ -151,28 +151,30 @@ The trim is taken at 120 Ohm, and the code is held at every load. The step trip 
 ================================  ==============  ==============  ==============
 Load, 4.7 nF                      tt              ss_cold         ff_hot
 ================================  ==============  ==============  ==============
-60 Ohm                            123.6 mV        no regulation   126.4 mV
-120 Ohm                           125.3 mV        122.8 mV        128.4 mV
-1.2 kOhm                          124.6 mV        123.0 mV        126.6 mV
-10 kOhm                           116.2 mV        115.0 mV        117.8 mV
-idle (1 MOhm)                     112.7 mV        111.5 mV        122.1 mV
+60 Ohm                            123.3 mV        no regulation   126.4 mV
+120 Ohm                           125.1 mV        122.8 mV        128.4 mV
+1.2 kOhm                          124.3 mV        122.5 mV        126.4 mV
+10 kOhm                           116.2 mV        114.7 mV        117.8 mV
+idle (1 MOhm)                     112.7 mV        111.5 mV        113.5 mV
 ================================  ==============  ==============  ==============
 
 At light load the pass device cannot pull the rail down, the overshoot lasts, and OVP trips
 near the static threshold. Near full load the loop pulls the overshoot down within about 1 us,
 so the comparator needs a slightly higher step to gather its node charge. The trim centres the
-two on 120 mV. The delay from a 200 mV step reads 167 / 141 / 199 ns at 10 kOhm and 174 / 146 /
-211 ns at idle.
+two on 120 mV. At idle at ff_hot CTRL rests 0.23 V above its 0.24 V clamp, so the zero's step
+at an overshoot near the trip leaves CTRL above the clamp and FB is held while the comparator
+decides. Six mismatch samples at ff_hot, each trimmed on its own at 27 C and 3.3 V, read 111.5
+to 115.0 mV at idle (codes 12 to 14). The delay from a 200 mV step reads 167 / 142 / 200 ns at
+10 kOhm and 173 / 146 / 211 ns at idle.
 
-FB is held within 3 mV for the whole 6 us after a 200 mV step at 10 kOhm at tt and ss_cold
-and for 4.6 us at idle at ss_cold, but for 1.87 us at idle at tt and not at all at 10 kOhm
-and idle at ff_hot. There idle CTRL rests 0.17 V above its 0.30 V clamp, and the zero's step
-and the integrator's ramp of a lasting 200 mV overshoot reach the clamp at once, after which FB
-rises toward SENSE/2 while OVP stays high. These rows stand open
-(``doc/failures/light_load_trip.rst``).
+FB is held within 3 mV for the whole 6 us after a 200 mV step at 10 kOhm at tt and ss_cold,
+for 2.71 us and 5.71 us at idle at tt and ss_cold, but for 0.73 us at 10 kOhm and not at all
+at idle at ff_hot. There the zero's step of a lasting 200 mV overshoot, about 0.3 V at idle,
+reaches the 0.24 V clamp at once or within a microsecond, after which FB rises toward SENSE/2
+while OVP stays high. These rows stand open (``doc/failures/light_load_trip.rst``).
 
-At a 132 mV overshoot the zero steps CTRL down by 38 to 58 mV at 60 Ohm and 120 Ohm and by 71
-to 110 mV at 1.2 kOhm, which leaves at least 190 mV above the clamp, and FB stays within
+At a 132 mV overshoot the zero steps CTRL down by 38 to 58 mV at 60 Ohm and 120 Ohm and by 72
+to 110 mV at 1.2 kOhm, which leaves at least 250 mV above the clamp, and FB stays within
 2.9 mV of its level from 300 ns after the edge. A 60 mV step at 10 kOhm settles within 3 mV in
 about 10 us with no OVP edge.
 
@@ -195,9 +197,9 @@ pins. The production trim tool (``python3 -m narsen.trim``) does it in four step
 
 At the corner the ``trim`` bench then measures the release ratio on a slow current triangle
 into CTRL. A fast pass first finds both thresholds, and the triangle then crosses each at
-0.5 uA/ms inside a window around it. A trim run took 20 to 22 transients and 228 to 306 s
-on one core in the CI run of 73218e9, over the plan's 4 minutes in eight of its fourteen
-runs. The model's block runs take 39 to 109 s of it.
+0.5 uA/ms inside a window around it. A trim run took 20 to 22 transients and 166 to 224 s
+on one core in the CI run of 40d82c7, within the plan's 4 minutes but over its 20 transients
+in five of its fourteen runs. The model's block runs take 37 to 88 s of it.
 
 A midscale trip that puts 120 mV outside the trim range stops the tool with a message and no
 code. One step of the DAC is 1/40 of the threshold, about 3 mV at the rail, and the range is
@@ -211,31 +213,31 @@ The Python model (``narsen/model.py``, described in ``doc/model.rst``) gives the
 every code, temperature and supply from block runs at the same corner: R1, IREF, the DAC's
 output at every code, the comparator's offset and node charge, and the loop's sensed-current
 response after a step. It adds to the static trip R1 · I_T the follower's lag and the node
-charge integrated against the decaying overshoot. The ``model`` bench of the CI run of 73218e9
+charge integrated against the decaying overshoot. The ``model`` bench of the CI run of 40d82c7
 gave the figures below (comparator and DAC extracted, the other leaves schematic).
 
 ==============================================  ==========  ==========  ==========
 Figure                                          tt          ss_cold     ff_hot
 ==============================================  ==========  ==========  ==========
-Model step trip at codes 0 / 16 / 31 (mV)       83.6 /      81.6 /      86.5 /
-                                                133.8 /     131.5 /     137.0 /
-                                                180.1       177.8       183.4
-Transistors' step trip at codes 0 / 16 / 31     82.8 /      80.7 /      85.4 /
-(mV)                                            134.9 /     132.1 /     138.1 /
-                                                182.5       179.6       185.8
-Largest difference (``model_trip``, at most     2.375       1.875       2.375
+Model step trip at codes 0 / 16 / 31 (mV)       83.7 /      81.6 /      86.4 /
+                                                133.8 /     131.3 /     136.8 /
+                                                179.9       177.5       183.0
+Transistors' step trip at codes 0 / 16 / 31     82.8 /      80.7 /      85.3 /
+(mV)                                            134.6 /     132.2 /     137.9 /
+                                                182.1       179.4       185.4
+Largest difference (``model_trip``, at most     2.125       1.875       2.375
 3 mV)
-Static trip at code 16, R1 · I_T (mV)           123.0       122.5       123.3
-DAC factor at codes 0 / 16 / 31                 0.614 /     0.611 /     0.615 /
+Static trip at code 16, R1 · I_T (mV)           122.9       122.5       123.3
+DAC factor at codes 0 / 16 / 31                 0.614 /     0.611 /     0.616 /
                                                 1.020 /     1.017 /     1.023 /
                                                 1.401       1.398       1.405
-Node charge (fC)                                20.5        15.8        28.9
-Offset sigma from the kit's figures (nA, and    27.8, 1.67  28.0, 1.84  25.9, 1.42
+Node charge (fC)                                21.5        16.3        29.5
+Offset sigma from the kit's figures (nA, and    22.0, 1.32  22.2, 1.46  20.4, 1.12
 mV at the rail)
-Comparator noise, ``.noise`` estimate (mV rms   0.318       0.328       0.300
+Comparator noise, ``.noise`` estimate (mV rms   0.338       0.350       0.318
 at the rail)
 Yield within ±12 mV after trim                  100.00%     100.00%     100.00%
-Yield within ±6 mV after trim                   63.37%      69.72%      54.57%
+Yield within ±6 mV after trim                   65.41%      71.33%      59.55%
 ==============================================  ==========  ==========  ==========
 
 The yield comes from 10,000 draws with a fixed seed at the corner's process, each with an
@@ -243,23 +245,23 @@ offset drawn from the sigma above, a temperature from -20 to 105 C, a supply fro
 and a reading error of the trim search, trimmed as the production trim does it. It covers code
 quantisation, offset, temperature and supply. It does not cover the DAC's own mismatch, a drift
 of the offset with temperature, or the noise. The step trip at 120 Ohm is judged against
-120 mV, and the centred code puts it about 5 mV above, so the ±6 mV yield falls to 55 to 70%
+120 mV, and the centred code puts it about 5 mV above, so the ±6 mV yield falls to 60 to 71%
 while the ±12 mV yield stays at 100%. Over temperature the model's trip after trim at tt moves
-from 124.2 mV at -20 C to 125.5 mV at 105 C, and the transistors read 124.6, 125.3 and
+from 124.1 mV at -20 C to 125.4 mV at 105 C, and the transistors read 124.6, 125.1 and
 126.3 mV at -20, 27 and 105 C, 0.3 mV over the stretch row's 126 mV at 105 C.
 
 The noise is an estimate from ``.noise``, because ngspice's devices make no noise in a
 transient. It is the comparator's input-referred current noise at its rising threshold
-(5.30 / 5.01 / 5.47 nA rms from 10 Hz to a noise bandwidth of 8.7 / 9.2 / 7.8 MHz) times R1.
+(5.63 / 5.33 / 5.81 nA rms from 10 Hz to a noise bandwidth of 8.6 / 9.0 / 7.7 MHz) times R1.
 
-Set beside the eight mismatch samples of the same run, the offset sigma of 27.8 nA at tt
-compares with the release ratio's spread, which the mirror offset sets: 0.229 to 0.272, a
-sample sigma of 0.0140, or 37 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
+Set beside the eight mismatch samples of the same run, the offset sigma of 22.0 nA at tt
+compares with the release ratio's spread, which the mirror offset sets: 0.235 to 0.263, a
+sample sigma of 0.0096, or 26 nA at 0.375 per uA. Eight samples leave that sigma uncertain by
 about a factor of 1.5 either way, and 30 seeds of the comparator's block bench gave about 30 nA
-(``doc/mismatch.rst``). The untrimmed trip spreads more, 131.9 to 139.6 mV with a sample
-sigma of 2.8 mV against the model's 1.67 mV, because it also carries the mismatch of the DAC's
+(``doc/mismatch.rst``). The untrimmed trip spreads more, 132.4 to 136.1 mV with a sample
+sigma of 1.5 mV against the model's 1.32 mV, because it also carries the mismatch of the DAC's
 units and of the reference converter, which the comparator's offset leaves out and the trim
-removes. After trim the samples read 123.6 to 126.9 mV, with codes 11 to 14.
+removes. After trim the samples read 123.2 to 126.7 mV, with codes 12 to 14.
 
 Planted faults
 --------------
@@ -290,32 +292,33 @@ say that it is a deliberate test bug.
      - LVS in ``signoff/narsen_cmp.toml``, which finds 20 pMOS in the layout against 19 in
        the schematic.
 
-The CI run of 73218e9 applied all three and reported each caught. Narsen has no logic block,
+The CI run of 40d82c7 applied all three and reported each caught. Narsen has no logic block,
 so it has no logic fault.
 
 Open items
 ----------
 
-In the CI run of 73218e9 the rising trip after trim and the delay from a 200 mV step are met
-at every corner from 60 Ohm to idle, where the bench regulates. FB's hold after a 200 mV step
-is met at 120 Ohm at every corner, at 10 kOhm at tt and ss_cold and at idle at ss_cold, and
-missed at 10 kOhm at ff_hot and at idle at tt and ff_hot. The loop margin of 55 degrees is met
-from 60 Ohm to 10 kOhm and missed at idle. The whole circuit's configuration ends SIGNOFF OPEN
-and the two drawn blocks' end SIGNOFF PASS. Six rows stand in ``signoff/pending`` with their
-best figures: FB's hold at 10 kOhm and at idle (``doc/failures/light_load_trip.rst``), the loop
-margin at idle (50.9 to 52.3 degrees against 55, after three recorded attempts in
-``doc/failures/idle_margin_55.rst``), the loop margin at idle with 47 nF (18.5 to 19.4 degrees
-against 45, after three recorded attempts in ``doc/failures/idle_47n_margin.rst``), and the
-loop margin and the step trip at 60 Ohm at ss_cold, where the bench power stage cannot carry
-the load (``doc/failures/heavy_load_supply_range.rst``). The list also holds analyses that no
-row covers: the DC operating point without the nodeset and at the crossings, the block benches
-at the crossings, the rail's offset and the clamp's current in the mismatch samples, the
-definition of the saturation margins that the trim prints, the trim's run time and the stretch
-row across temperature. The static over-voltage comparator and the drawing of the other four
-leaves are not built yet, so a slow over-voltage is not reported.
+In the CI run of 40d82c7 the rising trip after trim and the delay from a 200 mV step are met
+at every corner from 60 Ohm to idle, where the bench regulates, and the step trip at idle on
+six mismatch samples at ff_hot. FB's hold after a 200 mV step is met at 120 Ohm at every
+corner and at 10 kOhm and idle at tt and ss_cold, and missed at 10 kOhm and idle at ff_hot.
+The loop margin of 55 degrees is met from 60 Ohm to 10 kOhm and missed at idle. The whole
+circuit's configuration ends SIGNOFF OPEN and the two drawn blocks' end SIGNOFF PASS. Six rows
+stand in ``signoff/pending`` with their best figures: FB's hold at 10 kOhm and at idle
+(``doc/failures/light_load_trip.rst``), the loop margin at idle (50.9 to 52.3 degrees against
+55, after three recorded attempts in ``doc/failures/idle_margin_55.rst``), the loop margin at
+idle with 47 nF (18.5 to 19.4 degrees against 45, after three recorded attempts in
+``doc/failures/idle_47n_margin.rst``), and the loop margin and the step trip at 60 Ohm at
+ss_cold, where the bench power stage cannot carry the load
+(``doc/failures/heavy_load_supply_range.rst``). The list also holds analyses that no row
+covers: the DC operating point without the nodeset and at the crossings, the block benches
+and the whole circuit at the crossings, the rail's offset in the mismatch samples, the
+definition of the saturation margins that the trim prints, the trim's count of transients and
+the stretch row across temperature. The static over-voltage comparator and the drawing of the
+other four leaves are not built yet, so a slow over-voltage is not reported.
 
-The midscale trip reads about 135 mV and the trim takes code 13 (11 to 14 across the samples),
-which leaves 33 to 42 mV of the DAC's range below the trimmed code for mismatch.
+The midscale trip reads about 135 mV and the trim takes code 13 (12 to 14 across the samples),
+which leaves 36 to 42 mV of the DAC's range below the trimmed code for mismatch.
 
 Making the figures
 ------------------
@@ -323,7 +326,7 @@ Making the figures
 The figures and the table of results are generated from a finished sign-off run. Run
 ``signoff run signoff/narsen.toml`` first (``.ci/run`` does), then::
 
-    make datasheet RUN="CI run of 73218e9"
+    make datasheet RUN="CI run of 40d82c7"
 
 This builds the layouts, reads ``build/signoff/narsen`` (set ``SIGNOFF_BUILD`` to read another
 folder) and writes the figures to ``doc/datasheet/`` and the table to

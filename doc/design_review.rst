@@ -7,11 +7,11 @@ waveforms, which gave R3-1 to R3-4, and a reading of their fixes gave R3-5 to R3
 of the whole circuit in cases beyond the rows gave R4-1 to R4-5, and a reading of the rules
 drawn from them gave R4-6 to R4-10. R4-1 and R4-3 to R4-6 are settled here; R4-2 and R4-7 to
 R4-10 belong to the static comparator, which is not built yet. A run of the rows at light load
-gave R5-1 and R5-2. Each
+gave R5-1 and R5-2, and a mismatch sample at idle at ff_hot gave R6-1. Each
 finding below names the failing case, its severity, the fix that the circuit or bench carries,
 and the test or run that covers it.
 
-Unless a line says otherwise, a result comes from the CI run of revision 73218e9, at tt (3.3 V,
+Unless a line says otherwise, a result comes from the CI run of revision 40d82c7, at tt (3.3 V,
 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs), given in
 that order. In that run every whole-circuit bench simulates the comparator ``narsen_cmp`` and
 the trim DAC ``narsen_trim`` from the extraction of their drawn layouts (transistors and wiring
@@ -41,29 +41,29 @@ the Python model says so; its parameters come from block runs of the same netlis
        gave 4.5 / 5.4 / 3.3 MHz on the first circuit, short of the plan's 10 MHz at tt and
        6 MHz at ss_cold. The hold was shown instead, at the three corners and on the eight
        mismatch samples.
-     - ``hold``: ``fb_hold_us`` 4.995 / 4.995 / 4.995 us (the whole run), ``fb_settle_ns`` 63.9 /
-       176.6 / 180.7 ns, ``fb_peak_mv`` 37.3 / 33.6 / 43.4 mV. The zero in series with CINT
+     - ``hold``: ``fb_hold_us`` 4.995 / 4.995 / 4.995 us (the whole run), ``fb_settle_ns`` 156.1 /
+       132.2 / 184.0 ns, ``fb_peak_mv`` 37.4 / 33.6 / 43.6 mV. The zero in series with CINT
        (R4-1) leaves about 9 kOhm at 120 Ohm, so FB peaks 10 to 13 mV higher than in the CI run
        of f732abb (26.4 / 24.1 / 30.7 mV), where the hold ended at OVP's release at tt and
        ff_hot (3.45 and 2.90 us, with dips of 3.08 and 3.37 mV). ``loop``: crossover at the
-       amplifier input 6.5 / 6.9 / 5.7 MHz, where it was 8.4 / 8.6 / 7.5 MHz without the zero.
+       amplifier input 6.5 / 6.8 / 5.6 MHz, where it was 8.4 / 8.6 / 7.5 MHz without the zero.
        The eight mismatch samples were run on the schematic only, before the zero (070e532,
        ``--samples 8`` at tt: 4.995 us in every sample, settling in 202 to 213 ns).
    * - B2
      - Weak-inversion mirrors put the release ratio outside 0.25 ± 0.04 in about 14% of samples.
      - serious
-     - M10/M11 at gm/ID 8, 208 um² a side from two 10.4/10 um instances, hanging straight from
-       CTRL (see R3-9). M7/M8 at gm/ID 5, 98 um² a side from two 7/7 um instances. The
-       replica's cascode sits at a fixed level, and a catch keeps the replica in saturation
-       after the trip (``doc/failures/sink_gate_kick.rst``).
-     - ``release_ratio_mc`` (eight seeds at tt, extracted comparator and DAC): 0.2452, 0.2548,
-       0.2722, 0.2621, 0.2292, 0.2633, 0.2447 and 0.2643, mean 0.2545 and sigma 0.014, every
-       sample inside the window (0.2360 to 0.2736 with the plain inverter in the CI run of
-       cc82787, 0.2262 to 0.2809 in the CI run of f732abb). Schematic (070e532): 0.2357 to 0.2667, mean 0.249 and sigma
-       0.010. A sigma from eight samples is known to within a factor of about 1.5 either way,
-       so the two runs do not tell a change of the spread. Block bench ``cmp_static``, 30 seeds
-       at tt on the schematic: ratio sigma 0.0111 against the 0.013 target
-       (``doc/mismatch.rst``). The first circuit gave 0.2103 to 0.2946 (sigma 0.025).
+     - M10/M11 at gm/ID 11.8, 749 um² a side from two 31.2/12 um instances, hanging straight
+       from CTRL (see R3-9 and R6-1). M7/M8 at gm/ID 5, 98 um² a side from two 7/7 um
+       instances. The replica's cascode sits at a fixed level, and a catch keeps the replica in
+       saturation after the trip (``doc/failures/sink_gate_kick.rst``).
+     - ``release_ratio_mc`` (eight seeds at tt, extracted comparator and DAC): 0.2448, 0.2351,
+       0.2508, 0.2466, 0.2594, 0.2377, 0.2483 and 0.2628, mean 0.2482 and sigma 0.0096, every
+       sample inside the window (0.2292 to 0.2722 with sinks of 10.4/10 um in the CI run of
+       73218e9, 0.2360 to 0.2736 with the plain inverter in the CI run of cc82787). Schematic
+       (070e532): 0.2357 to 0.2667, mean 0.249 and sigma 0.010. A sigma from eight samples is
+       known to within a factor of about 1.5 either way. Block bench ``cmp_static``, 30 seeds at
+       tt on the schematic: ratio sigma 0.0087 against the 0.013 target, 0.0111 with sinks of
+       10.4/10 um (``doc/mismatch.rst``). The first circuit gave 0.2103 to 0.2946 (sigma 0.025).
    * - B3
      - A loop break at CTRL measures the amplifier's local loop, not the regulation loop.
      - serious
@@ -76,14 +76,14 @@ the Python model says so; its parameters come from block runs of the same netlis
      - The dynamic trip shift uses up the downward trim range.
      - serious
      - DAC law IREF (24 + code)/40, range -48 to +45 mV.
-     - ``trim``: midscale trip 134.9 / 134.1 / 135.6 mV, code 13 from the model at the three
-       corners (11 to 14 across the samples), trip after trim 125.3 / 122.8 / 128.4 mV. With
+     - ``trim``: midscale trip 134.6 / 134.1 / 135.4 mV, code 13 from the model at the three
+       corners (12 to 14 across the samples), trip after trim 125.1 / 122.8 / 128.4 mV. With
        the zero of R4-1 and the plain inverter the midscale trip read 154.1 / 153.6 / 154.6 mV
        (code 6, node charge about 94 fC, CI run of cc82787); the clamped decision stage of R5-1
-       brought the node charge to 16 to 29 fC (``model``). Eleven to fourteen codes (33 to
+       brought the node charge to 16 to 30 fC (``model``). Twelve to fourteen codes (36 to
        42 mV) stay below the trimmed code. ``model``: the model's step trip at codes 0 / 16 /
-       31 is 83.6 / 133.8 / 180.1 mV at tt against 82.8 / 134.9 / 182.5 mV on the transistors,
-       and ``trip_error_mv`` is 2.38 / 1.88 / 2.38 mV (row ``model_trip``, at most 3 mV).
+       31 is 83.7 / 133.8 / 179.9 mV at tt against 82.8 / 134.6 / 182.1 mV on the transistors,
+       and ``trip_error_mv`` is 2.13 / 1.88 / 2.38 mV (row ``model_trip``, at most 3 mV).
    * - B5
      - A linear trim search of 38 transients breaks CI's time budget.
      - serious
@@ -92,13 +92,13 @@ the Python model says so; its parameters come from block runs of the same netlis
        now ends once its outcome is known, the release triangle runs slowly only in windows
        found by a fast pass, and the node charge is bracketed from its first run
        (``doc/failures/trim_run_time.rst``). On the extracted comparator and DAC a trim run
-       takes 20 transients: 238 s at tt, 293 s at ss_cold and 278 s at ff_hot on one core, and
-       20 to 22 transients and 228 to 306 s across the mismatch samples and the temperature
-       runs, while the other benches of the run share the machine's 8 cores. The model's block
-       runs take 39 to 109 s of it, where they took 25 to 30 s with the plain inverter (CI run
+       takes 20 or 21 transients: 191 s at tt, 212 s at ss_cold and 214 s at ff_hot on one
+       core, and 20 to 22 transients and 166 to 224 s across the mismatch samples and the
+       temperature runs, while the other benches of the run share the machine's 8 cores. The
+       model's block runs take 37 to 88 s of it, where they took 25 to 30 s with the plain inverter (CI run
        of cc82787, 119 to 143 s a run), because the node charge of the decision stage takes
        about ten runs and each runs longer (``trim_time`` in ``signoff/pending``). The whole
-       ``.ci/run`` took 28.2 minutes. In
+       ``.ci/run`` took 22.9 minutes. In
        the CI run of f732abb the same run took 265 to 408 s (19 or 20 transients), and alone on
        the machine ``python3 -m narsen.trim --corner ss_cold --seed 3`` took 325 s; on revision
        dac3d16 that command took 143 s. Schematic (070e532): 19 to 21 transients, 179 s at tt
@@ -108,7 +108,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - serious
      - Symmetrical OTA with a pMOS pair and a pMOS output mirror, start-up kick on PBIAS.
      - ``startup``: IREF 2.000 / 1.831 / 2.188 uA (0.6 V over the string at each corner),
-       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.09 / 1.11 / 1.19 us (schematic,
+       PBIAS 1.03 / 1.09 / 0.96 V below VDD, ``settle_us`` 1.09 / 1.09 / 1.19 us (schematic,
        070e532: 1.05 / 0.66 / 1.13 us), ``iref_pm_deg`` 81.1 / 79.3 / 83.1 deg.
    * - O2
      - FB steps about 30 mV at the edge (the fault of B1).
@@ -131,8 +131,8 @@ the Python model says so; its parameters come from block runs of the same netlis
      - minor
      - The branches are counted in the block table. The core takes one supply pin per leaf,
        which the top cell ties, so ``function`` feeds each leaf through its own probe.
-     - ``function``: ``idd_ua`` 28.3 / 26.1 / 30.9 uA (tt / ss_cold / ff_hot). At tt the leaves
-       draw 3.10 uA (narsen_iref), 4.00 uA (narsen_ea), 4.10 uA (narsen_out), 14.76 uA
+     - ``function``: ``idd_ua`` 28.0 / 25.8 / 30.6 uA (tt / ss_cold / ff_hot). At tt the leaves
+       draw 3.10 uA (narsen_iref), 4.00 uA (narsen_ea), 4.10 uA (narsen_out), 14.46 uA
        (narsen_cmp), 0.71 uA (narsen_trim) and 1.63 uA (narsen_start). The comparator's
        decision stage of R5-1 added 2.7 uA, mostly the excess of I1 + I2 that XFP takes at
        rest, where M8 sat in triode before, and the stage's 0.5 uA pull-up.
@@ -146,18 +146,18 @@ the Python model says so; its parameters come from block runs of the same netlis
      - serious
      - Slow current triangle into CTRL with the loop closed, 0.5 uA/ms through each threshold.
      - Unit test: 0.25 from a synthetic 2.0 uA rise and 0.5 uA fall, failure with the edges
-       swapped. ``trim``: ``release_ratio`` 0.2519 / 0.2515 / 0.2525 (schematic, 070e532: 0.2549 /
+       swapped. ``trim``: ``release_ratio`` 0.2516 / 0.2515 / 0.2520 (schematic, 070e532: 0.2549 /
        0.2559 / 0.2537).
    * - L3
      - Sink and replica see different drain voltages, and the trip moves with load.
      - serious
      - M8 cascoded to M7's VSG. The sink hangs straight from CTRL (no cascode fits under
-       CTRL's floor, R3-9), so the sinks are long (L = 10 um) and the replica's drain is held
+       CTRL's floor, R3-9), so the sinks are long (L = 12 um) and the replica's drain is held
        near 0.8 V. CTRL is moved by a DC offset in the bench power stage (R3-8).
-     - ``ctrl_range`` (own row ``ctrl_range_trip``, at most 3 mV): the static trip moves -2.34 /
-       -2.57 / -1.90 mV with CTRL at its floor in regulation (0.45 V) and +0.45 / +0.24 /
-       +0.69 mV at 1.4 V. The release ratio reads 0.236 / 0.233 / 0.241 at the floor and 0.255
-       / 0.253 / 0.257 at 1.4 V.
+     - ``ctrl_range`` (own row ``ctrl_range_trip``, at most 3 mV): the static trip moves -2.16 /
+       -2.45 / -1.66 mV with CTRL at its floor in regulation (0.45 V) and +0.43 / +0.24 /
+       +0.64 mV at 1.4 V. The release ratio reads 0.237 / 0.233 / 0.242 at the floor and 0.255
+       / 0.253 / 0.256 at 1.4 V.
    * - L4
      - A static model misses the step-measured trip by the dynamic shift.
      - serious
@@ -189,10 +189,10 @@ the Python model says so; its parameters come from block runs of the same netlis
      - Idle core (divider only, 47 nF): a 60 mV step winds CTRL down until M10 starves, and
        OVP rises.
      - serious
-     - A clamp in ``narsen_out`` pulls the amplifier output down once CTRL falls to 0.30 V
-       (ten R1 units from a PBIAS unit, since R5-1; fifteen, 0.45 V, before).
-     - ``idle`` (own row ``no_trip_60mv_idle``): no OVP edge, CTRL at least 0.285 / 0.286 /
-       0.283 V. A copy with the clamp's output device disconnected, run once at tt, let CTRL
+     - A clamp in ``narsen_out`` pulls the amplifier output down once CTRL falls to 0.24 V
+       (eight R1 units from a PBIAS unit, since R6-1).
+     - ``idle`` (own row ``no_trip_60mv_idle``): no OVP edge, CTRL at least 0.225 / 0.227 /
+       0.224 V. A copy with the clamp's output device disconnected, run once at tt, let CTRL
        fall to 0 V and latched OVP high, so the case held for the plan.
    * - R3-1
      - OVP is high while VDD ramps (0.66 to 1.4 V on a 10 us ramp, 0.98 to 2.52 V on 1 us, two
@@ -211,15 +211,15 @@ the Python model says so; its parameters come from block runs of the same netlis
      - As B2 and R3-9. The matched pairs and their copies have VDS at least 0.1 V over vdss in
        regulation and at least 50 mV at CTRL's floor.
      - ``trim`` prints VDS less vdss at the rising threshold, on the extracted devices: XM10A
-       0.97 / 1.09 / 0.81 V, XM11A 0.57 / 0.64 / 0.45 V, XM11C 0.67 / 0.73 / 0.51 V, XM7A 0.76 /
-       0.86 / 0.63 V, XM8A 0.38 / 0.32 / 0.47 V, XM8C 0.83 / 0.54 / 1.16 V (tt / ss_cold /
-       ff_hot), and XM11C 0.65 to 0.68 V across the mismatch samples. XM8A has less than before
+       1.02 / 1.13 / 0.86 V, XM11A 0.62 / 0.69 / 0.51 V, XM11C 0.68 / 0.74 / 0.52 V, XM7A 0.76 /
+       0.85 / 0.62 V, XM8A 0.39 / 0.33 / 0.48 V, XM8C 0.82 / 0.53 / 1.15 V (tt / ss_cold /
+       ff_hot), and XM11C 0.64 to 0.69 V across the mismatch samples. XM8A has less than before
        (0.82 / 0.91 / 0.67 V with the plain inverter, CI run of cc82787), because MID now sits
        0.6 V under VDD so that XM8C stays saturated while TRIP rests above the decision stage.
        Schematic (070e532): XM10A 0.97 / 1.09 / 0.81 V, XM11A 0.57 / 0.65 / 0.46 V, XM7A 0.76 /
        0.86 / 0.64 V, XM8A 0.80 / 0.89 / 0.66 V. ``ctrl_range`` at the floor in regulation
-       (0.45 V): XM10A 0.238 / 0.256 / 0.205 V; a DC run of the comparator alone with CTRL at
-       the 0.30 V clamp gave 0.092 / 0.104 / 0.065 V.
+       (0.45 V): XM10A 0.288 / 0.304 / 0.259 V; a DC run of the comparator alone (``cmp_static``, schematic)
+       with CTRL at the 0.24 V clamp gave 0.081 / 0.094 / 0.057 V.
        ``release_ratio_mc`` and the 30-seed run as B2.
    * - R3-3
      - Beyond the sink (about 240 mV) the follower cuts off and CINT's current lifts CTRL, so
@@ -230,7 +230,7 @@ the Python model says so; its parameters come from block runs of the same netlis
        follower at 0.3 uA. A pMOS pair mirrors the excess of CTRL over LEVEL eight times onto
        CTRL (eight copies of XND since R4-4). The replica runs from VDD, so it takes none of
        CINT's current.
-     - ``overshoot`` (own rows): rail rise after a 400 mV step 8.2 / 9.4 / 6.7 mV (at most 50),
+     - ``overshoot`` (own rows): rail rise after a 400 mV step 8.9 / 10.1 / 7.4 mV (at most 50),
        rail back within 3 mV of 1.2 V 8.7 / 10.5 / 8.4 us after a 10 to 5 mA release (at most
        20). The pull-down carries under 0.1 nA in regulation at every corner, and ``signoff
        sim`` of ``trim`` at tt gave the same trip, ratio and delay with and without it. With
@@ -246,7 +246,7 @@ the Python model says so; its parameters come from block runs of the same netlis
        R4-3), and a second input beside XM2 lets the lower of VREF and SS lead the amplifier.
      - ``startup`` (own rows ``startup_late_ref_1us`` and ``startup_late_ref_10us``, at most
        60 mV): with VREF 20 us after the supply, rising in 1 us and in 10 us, the rail peaks
-       11.8 / 11.4 / 12.2 (1 us) and 12.0 / 11.4 / 12.9 (10 us) mV over 1.2 V, against 39.7 /
+       11.7 / 11.3 / 12.1 (1 us) and 12.0 / 11.3 / 12.9 (10 us) mV over 1.2 V, against 39.7 /
        38.7 / 32.9 and 39.7 / 38.7 / 32.5 mV before R4-1 and R4-3 (CI run of f732abb).
    * - R3-5
      - On a 1 ms ramp OVP's second window (1.81 to 2.05 V at tt) outlives the reference
@@ -278,8 +278,9 @@ the Python model says so; its parameters come from block runs of the same netlis
      - Neither headroom route fits: sinks at gm/ID 8 under a cascode need 0.49 to 0.54 V at
        ff_hot, above the 0.43 V floor and idle CTRL.
      - serious
-     - The sink hangs straight from CTRL at gm/ID 8, so its margin at the floor is CTRL less
-       one vdss (``doc/failures/sink_headroom.rst``). The clamp is left where it is.
+     - The sink hangs straight from CTRL, so its margin at the floor is CTRL less one vdss
+       (``doc/failures/sink_headroom.rst``). Since R6-1 it runs at gm/ID 11.8 and the clamp
+       sits at 0.24 V.
      - ``idle`` (own row ``idle_clamp_off``, at most 10 nA): the clamp's current in idle
        regulation is 1.8e-5 / 3.9e-8 / 0.013 nA, idle CTRL 0.664 / 0.783 / 0.472 V. Margins as R3-2.
    * - R3-10
@@ -298,14 +299,14 @@ the Python model says so; its parameters come from block runs of the same netlis
        9 kOhm at 120 Ohm at tt. A fixed zero cannot serve (review trial: the FB hold broke at
        every corner), and the pMOS keeps the 120 Ohm crossover near 90 kHz.
      - ``loop_loads`` (own rows, 4.7 nF): 93.0 / - / 94.2 deg at 60 Ohm, 95.8 / 95.2 / 97.8 deg at
-       120 Ohm, 74.0 / 75.5 / 71.6 deg at 1.2 kOhm, 65.0 / 66.4 / 63.9 deg at 10 kOhm (at least
+       120 Ohm, 74.0 / 75.5 / 71.5 deg at 1.2 kOhm, 65.0 / 66.4 / 63.9 deg at 10 kOhm (at least
        55), 52.3 / 52.0 / 50.9 deg at idle (at least 55 since R5-2, missed). At idle with
        47 nF it holds 19.4 / 19.2 / 18.5 deg against 45: three recorded attempts failed
        (``doc/failures/idle_47n_margin.rst``) and the row stands in ``signoff/pending``. At
        60 Ohm at ss_cold the bench power stage cannot carry the load
        (``doc/failures/heavy_load_supply_range.rst``), also pending. ``light_step`` (own rows):
        a 60 mV step at 10 kOhm raises no OVP edge and the rail settles within 3 mV in 10.1 /
-       10.0 / 10.7 us (at most 50). ``loop`` keeps ``ea_pm_deg`` at 68.1 / 73.4 / 62.5 deg and
+       10.0 / 10.7 us (at most 50). ``loop`` keeps ``ea_pm_deg`` at 67.6 / 72.8 / 62.1 deg and
        ``iref_pm_deg`` at 81.1 / 79.3 / 83.1 deg. Runs outside CI (schematic cells, decks under
        ``build/``): 77.7 to 80.6 deg at 600 Ohm, 66.0 to 70.4 deg at 3 kOhm and 58.7 to
        60.0 deg at 100 kOhm with 4.7 nF, and 44.2 to 47.5 deg at 120 Ohm, 41.6 to 45.6 deg at
@@ -331,8 +332,8 @@ the Python model says so; its parameters come from block runs of the same netlis
        as early as before (``doc/failures/startup_slow_ramp_overshoot.rst``).
      - Own rows ``startup_ramp_1us``, ``startup_ramp_100us``, ``startup_ramp_1ms``,
        ``startup_vref_first``, ``startup_ovp_100us`` and ``startup_ovp_vref_first``: rail peak
-       over 1.2 V on a 1 us ramp 11.8 / 11.4 / 12.4 mV, on a 100 us ramp 15.8 / 16.7 / 13.7 mV,
-       on a 1 ms ramp 3.6 / 3.7 / 7.5 mV, with VREF 20 us ahead of a 10 us ramp 11.9 / 11.4 /
+       over 1.2 V on a 1 us ramp 11.7 / 11.3 / 12.4 mV, on a 100 us ramp 15.8 / 16.8 / 13.7 mV,
+       on a 1 ms ramp 4.0 / 3.7 / 7.8 mV, with VREF 20 us ahead of a 10 us ramp 11.8 / 11.3 /
        12.7 mV, no OVP edge. ``signoff sim`` runs of revision 4d6b1c7 at ss, 3.0 V and 105 C,
        ff, 3.6 V and -20 C, and ff, 3.0 V and 105 C gave peaks of at most 24.8 mV. The DC
        operating point at ss, 27 C and 3.3 V no longer converges without a nodeset on the rail
@@ -347,8 +348,8 @@ the Python model says so; its parameters come from block runs of the same netlis
        boost that fed the excess back to the pair's tail was tried and taken out, because its
        positive loop broke the DC operating point at ss, -20 C and 3.3 V.
      - ``overshoot`` (own rows ``overshoot_step600_rise`` and ``overshoot_step600_release``): the
-       rail rises 20.6 / 21.2 / 19.9 mV after a 600 mV step (at most 50), the pull-down peaks
-       at 6.3 / 5.9 / 6.6 uA, and OVP is low again after the step has gone. A sweep of the step
+       rail rises 21.0 / 21.6 / 20.2 mV after a 600 mV step (at most 50), the pull-down peaks
+       at 6.4 / 6.0 / 6.7 uA, and OVP is low again after the step has gone. A sweep of the step
        height with the boost in place (``signoff sim``, revision bdb0c2c) gave 0.5 to 0.6, 1.8
        to 2.0, 6.7 to 9.6, 14.0 to 16.0 and 20.1 to 21.4 mV at 200, 300, 400, 500 and 600 mV at
        the three corners, with the pull-down under 8 uA at every height.
@@ -361,21 +362,22 @@ the Python model says so; its parameters come from block runs of the same netlis
        the midscale trip back to 137 mV but would have lifted the 1.2 kOhm trip about 12 mV
        above the 120 Ohm one, so it was not kept (``doc/failures/zero_trip_shift.rst``).
      - ``ctrl_range`` (own rows ``step_trip_60ohm``, ``step_trip_120ohm`` and ``step_trip_1k2``,
-       108 to 132 mV): 123.6 / 125.3 / 124.6 mV at tt, - / 122.8 / 123.0 mV at ss_cold and
-       126.4 / 128.4 / 126.6 mV at ff_hot (60 / 120 / 1200 Ohm), with the decision stage and the
-       centred trim of R5-1. At 60 Ohm at ss_cold the rail sits at 1.183 V, out of regulation,
+       108 to 132 mV): 123.3 / 125.1 / 124.3 mV at tt, - / 122.8 / 122.5 mV at ss_cold and
+       126.4 / 128.4 / 126.4 mV at ff_hot (60 / 120 / 1200 Ohm), with the decision stage and the
+       centred trim of R5-1. At 60 Ohm at ss_cold the rail sits at 1.182 V, out of regulation,
        so no trip is taken (R4-1, pending).
    * - R4-6
      - The zero's step drives CTRL onto its clamp at light load (42 mV of room at ff_hot idle),
        so FB is no longer held and the dynamic trip moves up.
      - serious
-     - The zero is sized so that the step-trip rows hold from 60 Ohm to 1.2 kOhm, and since
-       R5-1 the clamp sits at 0.30 V, 0.17 V under idle CTRL at ff_hot, so the trip rows hold at
-       10 kOhm and idle too.
+     - The zero is sized so that the step-trip rows hold from 60 Ohm to 1.2 kOhm. Since R6-1
+       the clamp sits at 0.24 V, 0.23 V under idle CTRL at ff_hot, so at 10 kOhm and idle the
+       zero's step at an overshoot near the trip stays above it and only the integrator's ramp
+       reaches it.
      - ``loop_loads`` prints CTRL's room above the clamp and its step at a 132 mV overshoot:
-       room 1281 / 879 / 461 mV and step 52 / 40 / 86 mV at 60 Ohm / 120 Ohm / 1.2 kOhm at tt,
-       and at ff_hot 1156 / 749 / 305 mV and 58 / 43 / 110 mV; 395 / 364 mV at 10 kOhm and idle
-       at tt and 222 / 172 mV at ff_hot. FB peaks 22 to 41 mV at the edge and stays within
+       room 1341 / 939 / 521 mV and step 52 / 40 / 86 mV at 60 Ohm / 120 Ohm / 1.2 kOhm at tt,
+       and at ff_hot 1216 / 809 / 365 mV and 58 / 43 / 110 mV; 455 / 424 mV at 10 kOhm and idle
+       at tt and 282 / 232 mV at ff_hot. ``step_trip_idle`` and ``step_trip_idle_mc`` as R6-1. FB peaks 22 to 41 mV at the edge and stays within
        2.9 mV of its level from 300 ns on at 60 Ohm, 120 Ohm and 1.2 kOhm at every corner. FB's
        hold after a 200 mV step at 10 kOhm and idle is R5-1.
    * - R4-7 to R4-10
@@ -389,19 +391,25 @@ the Python model says so; its parameters come from block runs of the same netlis
      - Trimmed at 120 Ohm, the trip read 95 to 105 mV at 10 kOhm and idle, 249 mV at ff_hot
        idle, where CTRL hit its clamp.
      - serious
-     - Clamped decision stage, centred trim, clamp at 0.30 V.
+     - Clamped decision stage, centred trim, a lower clamp (now R6-1).
      - ``ctrl_range`` rows; FB's hold pending.
    * - R5-2
      - The idle loop margin reads 50.9 to 52.3 degrees against the specification's 55.
      - minor
      - None kept: three attempts raised the idle trip at ff_hot above 132 mV.
      - ``loop_pm_idle``, pending.
+   * - R6-1
+     - At ff_hot idle the zero's step met the 0.30 V clamp before the comparator decided, and
+       the trip sat 8 mV high.
+     - minor
+     - Sinks 31.2/12 um, clamp 0.24 V.
+     - ``step_trip_idle``: 113.5 mV at ff_hot; ``step_trip_idle_mc``: 111.5 to 115.0 mV.
 
 Planted faults
 --------------
 
 Each planted fault is a slip that a designer could make, applied by signoff to a copy of the
-project, and the CI run of 73218e9 reported each caught.
+project, and the CI run of 40d82c7 reported each caught.
 
 .. list-table::
    :header-rows: 1

@@ -4,8 +4,8 @@ Comparator layout
 The comparator ``narsen_cmp`` is drawn by one KLayout Python script, ``layout/narsen_cmp.py``,
 from the kit's PCells ``nmosHV``, ``pmosHV``, ``ptap1`` and ``ntap1``. Every device is a single
 finger of the schematic's size, and every wire is an explicit stub, track or spine of the
-script. The block is 97.8 um wide and 69.6 um high, 6804 um2 as LVS measures it in the
-sign-off run of revision 2d6261f.
+script. The block is 97.8 um wide and 91.6 um high, 8958 um2 as LVS measures it in the
+sign-off run of revision 40d82c7.
 
 Floorplan
 ---------
@@ -21,7 +21,7 @@ gate contacts on the other, and each side faces a routing channel.
      - Sources and drains
      - Gates
    * - Matched nMOS
-     - XM10A/B, XM11A/B and two dummies, 10.4/10 um
+     - XM10A/B, XM11A/B and two dummies, 31.2/12 um
      - up, channel 1
      - down, channel 0
    * - Other nMOS
@@ -101,9 +101,10 @@ size, so the nBuLay that the DRC deck grows inside the well merges with that of 
 cells without a jog (NBL.a). The well is on VDD, as the schematic assumes, since every pMOS body
 there is VDD.
 
-Substrate taps (``ptap1``) sit on the VSS track above every matched nMOS, above every 10 um
-nMOS of the second row, and at both ends of that row, so every N+ area lies within 20 um of
-a tap (LU.b). Well taps (``ntap1``) sit on the VDD tracks above every matched pMOS, below
+Substrate taps (``ptap1``) sit on the VSS tracks above and below every matched nMOS, above
+every nMOS of the second row that is 10 um long or more, and at both ends of that row, so every
+N+ area lies within 20 um of a tap (LU.b). The matched nMOS are 31.2 um wide, so a tap on one
+side alone would leave their far end out of reach. Well taps (``ntap1``) sit on the VDD tracks above every matched pMOS, below
 every pMOS of the third row that is 8 um long or more, and at both ends of that row.
 
 Ports
@@ -144,14 +145,14 @@ the block from stand-ins: four PBIAS units, nMOS sinks of 0.5 uA for I1 and 1.5 
 1.1 V. OVP drives an sg13_hv inverter and 50 fF.
 
 The layout fault ``cmp_dummy_drain`` wires one side of the right-hand pMOS dummy to MID, and
-LVS must report the extra device. In the sign-off run of revision 2d6261f it found 20 pMOS in
+LVS must report the extra device. In the sign-off run of revision 40d82c7 it found 20 pMOS in
 the layout against 19 in the schematic, with parallel devices counted as one.
 
 Results
 -------
 
-The sign-off run of revision 2d6261f (``signoff run signoff/narsen_cmp.toml``) ended SIGNOFF
-PASS with no DRC violation, 39 devices and 9 ports matched by LVS, and the layout fault caught
+The sign-off run of revision 40d82c7 (``signoff run signoff/narsen_cmp.toml``) ended SIGNOFF
+PASS with no DRC violation, 44 devices and 9 ports matched by LVS, and the layout fault caught
 by LVS. ``make rules`` on the same GDS reported 0 violations. The delay comes from the
 extracted layout, and the schematic figures from ``signoff sim signoff/narsen_cmp.toml
 cmp_delay --schematic`` at the same revision, on the cell without wire loads.
@@ -166,19 +167,19 @@ cmp_delay --schematic`` at the same revision, on the cell without wire loads.
      - ff_hot
    * - Delay from a 3.33 uA step, extracted layout
      - at most 250 ns
-     - 136.1 ns
-     - 106.6 ns
-     - 171.3 ns
+     - 136.5 ns
+     - 106.9 ns
+     - 172.4 ns
    * - Same bench, schematic
      - none
-     - 97.7 ns
-     - 74.4 ns
-     - 125.6 ns
+     - 98.1 ns
+     - 75.1 ns
+     - 127.1 ns
 
 The limit is half the specification's 500 ns from a 200 mV step, because the whole circuit
 adds the amplifier and the follower to the comparator's own delay.
 
-The extraction of the same run (capacitance only, 316.7 fF of wiring in all) gives these
+The extraction of the same run (capacitance only, 438.7 fF of wiring in all) gives these
 totals for the nets that an earlier schematic loaded with estimates, and for FLAG:
 
 .. list-table::
@@ -198,12 +199,12 @@ totals for the nets that an earlier schematic loaded with estimates, and for FLA
      - 4.0 fF
    * - NGATE
      - 20 fF
-     - 75.6 fF
-     - 67.7 fF
+     - 193.3 fF
+     - 180.8 fF
    * - NCAS
      - 10 fF
      - 24.6 fF
-     - 7.2 fF
+     - 6.9 fF
    * - FLAG
      - none
      - 9.2 fF
@@ -212,7 +213,7 @@ totals for the nets that an earlier schematic loaded with estimates, and for FLA
 Note that Magic counts about 0.09 fF for every um2 of gate area as capacitance from the gate
 net to the substrate or well, on top of the model's own gate capacitance. A single 10.4/10 um
 nMOS with nothing but a gate contact extracts 10.9 fF from gate to substrate, and a 2.6/10 um
-one 3.8 fF. Most of NGATE's figure therefore comes from the 468 um2 of gate on that net (XM10,
+one 3.8 fF. Most of NGATE's figure therefore comes from the 1685 um2 of gate on that net (XM10,
 XM11, XNB and XNS), and about 18 fF of SNS's 54.1 fF from the gates of XM7 and XM8. NCAS couples
 10.8 fF to NREF, because their tracks run side by side in channel 2 and their spines are
 neighbours.

@@ -41,8 +41,8 @@ current that decays as exp(−t/τ) from ΔV/R1, this gives the closed form
 
 which ``model.exponential_shift`` keeps for reference. The measured h is not an exponential:
 with that decay time and the measured node charge, the closed form puts the step trip at code
-16 at 135.3 / 132.7 / 138.7 mV against the model's 133.8 / 131.5 / 137.0 mV and the
-transistors' 134.9 / 132.1 / 138.1 mV (``model`` bench of the CI run of 73218e9), so the model
+16 at 135.6 / 132.8 / 138.9 mV against the model's 133.8 / 131.3 / 136.8 mV and the
+transistors' 134.6 / 132.2 / 137.9 mV (``model`` bench of the CI run of 40d82c7), so the model
 integrates the measured response. The bench prints the trip in three terms: the static trip, the follower's lag
 (I_T over the peak of h, less the static trip, negative where h overshoots 1/R1) and the
 node-charge term (the rest).
@@ -93,8 +93,8 @@ the bottom's. The halving stops once the bracket is 0.3% of the threshold wide (
 threshold). An end of the bracket that no run has confirmed is then run, and a run that
 contradicts it opens the bracket to the threshold or to the first run's peak. Each run stops
 at the trip, or 0.5 us after its input has fallen below the threshold for the last time,
-because the node only discharges after that. In the CI run of 73218e9 a set took ten or
-eleven runs, and Q came out as 15.7 to 28.9 fC across the corners and the sets, where it was
+because the node only discharges after that. In the CI run of 40d82c7 a set took ten or
+eleven runs, and Q came out as 16.3 to 29.5 fC across the corners and the sets, where it was
 about 94 fC with the plain inverter (CI run of cc82787).
 
 The bench measures a full set at the corner's own temperature and supply, and sets with one

@@ -38,5 +38,7 @@ Status
 ------
 
 The row ``loop_pm_idle`` (at least 55 degrees) stays in ``signoff/pending`` with its best
-figure. A zero that grows at idle without stepping CTRL at an overshoot would need more room
-above the clamp at ff_hot than the bench power stage leaves there.
+figure. The attempts ran with the clamp at 0.30 V. The clamp now sits at 0.24 V, 0.23 V under
+idle CTRL at ff_hot (``idle_trip_clamp_race.rst``), and they were not repeated. A zero that
+grows at idle without stepping CTRL at an overshoot would need more room above the clamp at
+ff_hot than the bench power stage leaves there.

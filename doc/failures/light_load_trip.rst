@@ -52,11 +52,11 @@ Fix
   while it is off (XDD, XM9D), and a Schmitt trigger follows the decision stage.
 - The production trim takes the code that centres the step trip and the static trip on
   120 mV (``model.trim_code``), so heavy and light loads share the window.
-- CTRL's clamp sits at 0.30 V (ten R1 units), 0.17 V under idle CTRL at ff_hot. XM10 keeps
-  65 mV over its saturation voltage there at ff_hot, and the static trip with CTRL at
-  0.335 V read 2.8 to 3.3 mV under its level in regulation in one trial with the clamp at
-  0.33 V. CTRL's lowest level in regulation stays 0.47 V, so the row ``ctrl_range_trip`` still
-  takes its floor at 0.45 V.
+- CTRL's clamp was lowered to 0.30 V (ten R1 units), 0.17 V under idle CTRL at ff_hot, with
+  XM10 65 mV over its saturation voltage there. That did not keep the zero's step above the
+  clamp near the trip at idle at ff_hot, so the clamp now sits at 0.24 V with wider sinks
+  (``idle_trip_clamp_race.rst``). CTRL's lowest level in regulation stays 0.47 V, so the row
+  ``ctrl_range_trip`` still takes its floor at 0.45 V.
 
 ``signoff sim`` of ``trim`` and ``ctrl_range`` on revision c313ab2 (comparator and DAC
 extracted) then read 123.6 / - / 126.4 mV at 60 Ohm, 125.4 / 122.6 / 128.4 mV at 120 Ohm,
@@ -68,19 +68,22 @@ idle.
 Status
 ------
 
-FB's hold after a 200 mV step still misses at 10 kOhm at ff_hot (0 us) and at idle at tt
-(1.87 us) and ff_hot (0 us) in the CI run of 73218e9. A hold of 2 us at idle needs CTRL to
-fall by the zero's step and a 2 us ramp, about 0.3 V at tt, while the bench holds idle CTRL
-at 0.47 V at ff_hot. The hold was tried at three clamp levels with ``ctrl_range``, on the
-comparator and the DAC extracted unless a line says otherwise:
+FB's hold after a 200 mV step still misses at 10 kOhm at ff_hot (0.73 us) and at idle at
+ff_hot (0 us) in the CI run of 40d82c7. A hold of 2 us at idle at ff_hot needs CTRL to fall by
+the zero's step and a 2 us ramp, about 0.4 V, while the bench holds idle CTRL at 0.47 V there.
+The hold was tried at four clamp levels with ``ctrl_range``, on the comparator and the DAC
+extracted unless a line says otherwise:
 
 1. The clamp at 0.45 V (revision 26ea832): 1.07 / 6.00 / 0 us at 10 kOhm and 0 / 2.13 / 0 us
    at idle (tt / ss_cold / ff_hot).
 2. The clamp at 0.33 V (schematic, a trial copy): 6.00 / 6.00 / 0 us at 10 kOhm and 1.47 /
    4.08 / 0 us at idle.
-3. The clamp at 0.30 V (kept): 6.00 / 6.00 / 0 us at 10 kOhm and 1.87 / 4.60 / 0 us at idle.
+3. The clamp at 0.30 V (CI run of 73218e9): 6.00 / 6.00 / 0 us at 10 kOhm and 1.87 / 4.60 /
+   0 us at idle.
+4. The clamp at 0.24 V with sinks of 31.2/12 um (kept, CI run of 40d82c7): 6.00 / 6.00 /
+   0.73 us at 10 kOhm and 2.71 / 5.71 / 0 us at idle.
 
-A lower clamp would leave XM10 under 50 mV over its saturation voltage at ff_hot (65 mV at
-0.30 V). A smaller zero at light load would free the room but lowers the idle margin, which
-already misses (``idle_margin_55.rst``). The rows ``fb_hold_10k`` and ``fb_hold_idle`` stay in
-``signoff/pending``.
+A lower clamp would leave XM10 under 50 mV over its saturation voltage at ff_hot (57 mV at
+0.24 V, ``idle_trip_clamp_race.rst``). A smaller zero at light load would free the room but
+lowers the idle margin, which already misses (``idle_margin_55.rst``). The rows ``fb_hold_10k``
+and ``fb_hold_idle`` stay in ``signoff/pending``.

@@ -29,45 +29,46 @@ Narsen has no logic block: the trim code is held at the five TRIM pins by the ch
 | VSS | ground | 0 V | every block |
 | VREF | input | 0.6 V | reference, to the amplifier and the current converter |
 | SENSE | input | 1.2 V | top of the R1/R2 divider, tied to the rail |
-| CTRL | output | 0.30 to 1.4 V | amplifier output to the power stage, at least 0.45 V in regulation; its clamp holds 0.30 V during a lasting overshoot |
+| CTRL | output | 0.24 to 1.4 V | amplifier output to the power stage, at least 0.45 V in regulation; its clamp holds 0.24 V during a lasting overshoot |
 | OVP | output | VSS or VDD | high while the rail is over |
 | TRIM4 to TRIM0 | input | VSS or VDD | trim code, midscale 10000 |
 
 ## Results
 
-The figures below come from the CI run of revision 73218e9 (`.ci/run` in a fresh clone) on 2026-12-26. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF OPEN for the whole circuit, with six open rows that stand in `signoff/pending` (below), and SIGNOFF PASS for each drawn block. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
+The figures below come from the CI run of revision 40d82c7 (`.ci/run` in a fresh clone) on 2026-12-26. In that run every whole-circuit bench simulates the comparator `narsen_cmp` and the trim DAC `narsen_trim` from the extraction of their drawn layouts (transistors and wiring capacitance), and the other four leaves (`narsen_iref`, `narsen_ea`, `narsen_out`, `narsen_start`) from their schematics with estimated wire loads. `signoff` calls these figures "on the schematic", because four of the six leaves are not drawn. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, passives wcs) and ff_hot (3.6 V, 105 C, passives bcs). The row `model_trip` compares the Python model with those transistors. That run ended SIGNOFF OPEN for the whole circuit, with six open rows that stand in `signoff/pending` (below), and SIGNOFF PASS for each drawn block. `doc/datasheet.rst` is the datasheet, with every row's minimum, typical and maximum and the main curves.
 
-The specification's rows name no load. The rising trip after trim and the delay from a 200 mV step are met at every corner from 60 Ohm to idle (1 MOhm beside the divider), where the bench regulates; at 60 Ohm at ss_cold the bench power stage does not. FB's hold after a 200 mV step is met at 120 Ohm at every corner, at 10 kOhm at tt and ss_cold, and at idle at ss_cold only: at 10 kOhm at ff_hot and at idle at tt and ff_hot it is missed. The loop phase margin of 55 degrees is met from 60 Ohm to 10 kOhm and missed at idle (52.3 / 52.0 / 50.9 deg).
+The specification's rows name no load. The rising trip after trim and the delay from a 200 mV step are met at every corner from 60 Ohm to idle (1 MOhm beside the divider), where the bench regulates; at 60 Ohm at ss_cold the bench power stage does not. At idle at ff_hot the trip is also met on six mismatch samples, each trimmed on its own. FB's hold after a 200 mV step is met at 120 Ohm at every corner and at 10 kOhm and idle at tt and ss_cold: at 10 kOhm and idle at ff_hot it is missed. The loop phase margin of 55 degrees is met from 60 Ohm to 10 kOhm and missed at idle (52.3 / 52.0 / 50.9 deg).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Rising trip after trim (120 Ohm) | 108 to 132 mV | 125.3 mV | 122.8 mV | 128.4 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.252 | 0.252 | 0.253 |
-| Delay from a 200 mV step (120 Ohm) | at most 500 ns | 144 ns | 122 ns | 169 ns |
+| Rising trip after trim (120 Ohm) | 108 to 132 mV | 125.1 mV | 122.8 mV | 128.4 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.252 | 0.252 | 0.252 |
+| Delay from a 200 mV step (120 Ohm) | at most 500 ns | 145 ns | 123 ns | 171 ns |
 | OVP edges for a 60 mV step | 0 | 0 | 0 | 0 |
 | Function (regulates, ignores 60 mV, trips on 200 mV, releases) | 1 | 1 | 1 | 1 |
-| Supply current in regulation | at most 35 uA at tt | 28.3 uA | 26.1 uA | 30.9 uA |
+| Supply current in regulation | at most 35 uA at tt | 28.0 uA | 25.8 uA | 30.6 uA |
 | Regulation loop phase margin (120 Ohm) | at least 55 deg | 95.8 deg at 92 kHz | 95.2 deg at 73 kHz | 97.8 deg at 115 kHz |
-| Phase margin at the amplifier input | at least 55 deg | 68.1 deg at 6.5 MHz | 73.4 deg at 6.9 MHz | 62.5 deg at 5.7 MHz |
+| Phase margin at the amplifier input | at least 55 deg | 67.6 deg at 6.5 MHz | 72.8 deg at 6.8 MHz | 62.1 deg at 5.6 MHz |
 | Reference-current loop phase margin | at least 55 deg | 81.1 deg | 79.3 deg | 83.1 deg |
 | FB held within 3 mV after a 200 mV step (120 Ohm) | at least 2 us | 5.0 us | 5.0 us | 5.0 us |
-| Reference current settled after the ramp | at most 50 us | 1.09 us | 1.11 us | 1.19 us |
-| Trip at midscale before trim (reported) | none | 134.9 mV | 134.1 mV | 135.6 mV |
-| Model trip against the transistors | within 3 mV | 2.38 mV | 1.88 mV | 2.38 mV |
+| Reference current settled after the ramp | at most 50 us | 1.09 us | 1.09 us | 1.19 us |
+| Trip at midscale before trim (reported) | none | 134.6 mV | 134.1 mV | 135.4 mV |
+| Model trip against the transistors | within 3 mV | 2.13 mV | 1.88 mV | 2.38 mV |
 
-The trip, the delay and FB's hold across loads, with the code trimmed at 120 Ohm and held, 4.7 nF on the rail and OVP watched 2.5 us from 60 Ohm to 1.2 kOhm and 6 us at 10 kOhm and idle (`ctrl_range`):
+The trip, the delay and FB's hold across loads, with the code trimmed at 120 Ohm and held, 4.7 nF on the rail and OVP watched 2.5 us from 60 Ohm to 1.2 kOhm and 6 us at 10 kOhm and idle (`ctrl_range`, and `idle_trip` for the samples, each trimmed at 27 C and 3.3 V on its own):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Step trip after trim at 60 Ohm | 108 to 132 mV | 123.6 mV | no regulation | 126.4 mV |
-| Step trip after trim at 120 Ohm | 108 to 132 mV | 125.3 mV | 122.8 mV | 128.4 mV |
-| Step trip after trim at 1.2 kOhm | 108 to 132 mV | 124.6 mV | 123.0 mV | 126.6 mV |
-| Step trip after trim at 10 kOhm | 108 to 132 mV | 116.2 mV | 115.0 mV | 117.8 mV |
-| Step trip after trim at idle | 108 to 132 mV | 112.7 mV | 111.5 mV | 122.1 mV |
-| Delay from a 200 mV step at 10 kOhm | at most 500 ns | 167 ns | 141 ns | 199 ns |
-| Delay from a 200 mV step at idle | at most 500 ns | 174 ns | 146 ns | 211 ns |
-| FB held after a 200 mV step at 10 kOhm | at least 2 us | 6.0 us | 6.0 us | 0 us |
-| FB held after a 200 mV step at idle | at least 2 us | 1.87 us | 4.60 us | 0 us |
+| Step trip after trim at 60 Ohm | 108 to 132 mV | 123.3 mV | no regulation | 126.4 mV |
+| Step trip after trim at 120 Ohm | 108 to 132 mV | 125.1 mV | 122.8 mV | 128.4 mV |
+| Step trip after trim at 1.2 kOhm | 108 to 132 mV | 124.3 mV | 122.5 mV | 126.4 mV |
+| Step trip after trim at 10 kOhm | 108 to 132 mV | 116.2 mV | 114.7 mV | 117.8 mV |
+| Step trip after trim at idle | 108 to 132 mV | 112.7 mV | 111.5 mV | 113.5 mV |
+| Step trip after trim at idle, six mismatch samples, each trimmed on its own | 108 to 132 mV | | | 111.5 to 115.0 mV |
+| Delay from a 200 mV step at 10 kOhm | at most 500 ns | 167 ns | 142 ns | 200 ns |
+| Delay from a 200 mV step at idle | at most 500 ns | 173 ns | 146 ns | 211 ns |
+| FB held after a 200 mV step at 10 kOhm | at least 2 us | 6.0 us | 6.0 us | 0.73 us |
+| FB held after a 200 mV step at idle | at least 2 us | 2.71 us | 5.71 us | 0 us |
 
 The regulation loop across loads, with 4.7 nF on the rail unless the row says otherwise (`loop_loads`, `light_step`):
 
@@ -75,14 +76,14 @@ The regulation loop across loads, with 4.7 nF on the rail unless the row says ot
 |---|---|---|---|---|
 | Phase margin at 60 Ohm | at least 55 deg | 93.0 deg at 47 kHz | no regulation | 94.2 deg at 58 kHz |
 | Phase margin at 120 Ohm | at least 55 deg | 95.8 deg at 92 kHz | 95.2 deg at 73 kHz | 97.8 deg at 115 kHz |
-| Phase margin at 1.2 kOhm | at least 55 deg | 74.0 deg at 319 kHz | 75.5 deg at 283 kHz | 71.6 deg at 350 kHz |
+| Phase margin at 1.2 kOhm | at least 55 deg | 74.0 deg at 319 kHz | 75.5 deg at 283 kHz | 71.5 deg at 350 kHz |
 | Phase margin at 10 kOhm | at least 55 deg | 65.0 deg at 224 kHz | 66.4 deg at 220 kHz | 63.9 deg at 204 kHz |
 | Phase margin at idle (1 MOhm) | at least 55 deg | 52.3 deg at 46 kHz | 52.0 deg at 47 kHz | 50.9 deg at 37 kHz |
 | Phase margin at idle with 47 nF | at least 45 deg | 19.4 deg | 19.2 deg | 18.5 deg |
 | OVP edges for a 60 mV step at 10 kOhm | 0 | 0 | 0 | 0 |
 | Rail within 3 mV after a 60 mV step at 10 kOhm | at most 50 us | 10.1 us | 10.0 us | 10.7 us |
 
-CTRL sits 1281 / 879 / 461 / 395 / 364 mV above the clamp level at 60 Ohm, 120 Ohm, 1.2 kOhm, 10 kOhm and idle at tt, and 172 mV at idle at ff_hot. A 132 mV overshoot steps it down by 52 / 40 / 86 mV at 60 Ohm, 120 Ohm and 1.2 kOhm at tt (110 mV at 1.2 kOhm at ff_hot). FB peaks 22 to 41 mV at that edge and is back within 2.9 mV of its level from 300 ns after it at every one of those loads and corners (`loop_loads`).
+CTRL sits 1341 / 939 / 521 / 455 / 424 mV above the clamp level at 60 Ohm, 120 Ohm, 1.2 kOhm, 10 kOhm and idle at tt, and 232 mV at idle at ff_hot. A 132 mV overshoot steps it down by 52 / 40 / 86 mV at 60 Ohm, 120 Ohm and 1.2 kOhm at tt (110 mV at 1.2 kOhm at ff_hot). FB peaks 22 to 41 mV at that edge and is back within 2.9 mV of its level from 300 ns after it at every one of those loads and corners (`loop_loads`).
 
 The project's other rows, from the same run:
 
@@ -90,41 +91,41 @@ The project's other rows, from the same run:
 |---|---|---|---|---|
 | No OVP for a 60 mV step at idle load with 47 nF | 0 | 0 | 0 | 0 |
 | Clamp current in idle regulation | at most 10 nA | 0.00002 nA | 0.00000004 nA | 0.013 nA |
-| Static trip shift with CTRL at its floor or at 1.4 V | at most 3 mV | 2.34 mV | 2.57 mV | 1.90 mV |
-| Rail rise after a 400 mV step | at most 50 mV | 8.2 mV | 9.4 mV | 6.7 mV |
-| Rail rise after a 600 mV step | at most 50 mV | 20.6 mV | 21.2 mV | 19.9 mV |
+| Static trip shift with CTRL at its floor or at 1.4 V | at most 3 mV | 2.16 mV | 2.45 mV | 1.66 mV |
+| Rail rise after a 400 mV step | at most 50 mV | 8.9 mV | 10.1 mV | 7.4 mV |
+| Rail rise after a 600 mV step | at most 50 mV | 21.0 mV | 21.6 mV | 20.2 mV |
 | OVP high after the 600 mV step has gone | 0 | 0 | 0 | 0 |
 | Rail back within 3 mV after a 10 to 5 mA release | at most 20 us | 8.7 us | 10.5 us | 8.4 us |
-| Rail peak over 1.2 V, supply rising in 1 us | -30 to 60 mV | 11.8 mV | 11.4 mV | 12.4 mV |
-| Rail peak over 1.2 V, supply rising in 100 us | -30 to 60 mV | 15.8 mV | 16.7 mV | 13.7 mV |
-| Rail peak over 1.2 V, supply rising in 1 ms | -30 to 60 mV | 3.6 mV | 3.7 mV | 7.5 mV |
-| Rail peak over 1.2 V, VREF 20 us before the supply | -30 to 60 mV | 11.9 mV | 11.4 mV | 12.7 mV |
-| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 11.8 mV | 11.4 mV | 12.2 mV |
-| Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 12.0 mV | 11.4 mV | 12.9 mV |
+| Rail peak over 1.2 V, supply rising in 1 us | -30 to 60 mV | 11.7 mV | 11.3 mV | 12.4 mV |
+| Rail peak over 1.2 V, supply rising in 100 us | -30 to 60 mV | 15.8 mV | 16.8 mV | 13.7 mV |
+| Rail peak over 1.2 V, supply rising in 1 ms | -30 to 60 mV | 4.0 mV | 3.7 mV | 7.8 mV |
+| Rail peak over 1.2 V, VREF 20 us before the supply | -30 to 60 mV | 11.8 mV | 11.3 mV | 12.7 mV |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 1 us | -30 to 60 mV | 11.7 mV | 11.3 mV | 12.1 mV |
+| Rail peak over 1.2 V, VREF 20 us late, rising in 10 us | -30 to 60 mV | 12.0 mV | 11.3 mV | 12.9 mV |
 | OVP edges on 1 us, 100 us and 1 ms supply ramps and with VREF first | 0 | 0 | 0 | 0 |
 
 The drawn blocks' own rows, on their extracted netlists alone, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Comparator delay from a 3.33 uA current step (`cmp_delay`) | at most 250 ns | 136.1 ns | 106.6 ns | 171.3 ns |
+| Comparator delay from a 3.33 uA current step (`cmp_delay`) | at most 250 ns | 136.5 ns | 106.9 ns | 172.4 ns |
 | DAC current at codes 0 and 31 against its law (`trim_law`) | at most 0.5 LSB | 0.061 LSB | 0.050 LSB | 0.067 LSB |
 
-The comparator covers 6804 um2 and the DAC 7019 um2, as LVS measures them; each has zero DRC errors and an LVS match. In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 14.76 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.63 uA (`narsen_start`).
+The comparator covers 8958 um2 and the DAC 7019 um2, as LVS measures them; each has zero DRC errors and an LVS match. In regulation at tt the leaves draw 3.10 uA (`narsen_iref`), 4.00 uA (`narsen_ea`), 4.10 uA (`narsen_out`), 14.46 uA (`narsen_cmp`), 0.71 uA (`narsen_trim`) and 1.63 uA (`narsen_start`).
 
 Mismatch runs eight fixed seeds at tt, with the comparator and the DAC extracted, in the same CI run:
 
 | Row | Limit | Eight samples |
 |---|---|---|
-| Rising trip after trim | 108 to 132 mV | 123.6 to 126.9 mV |
-| Release-to-trip current ratio | 0.21 to 0.29 | 0.229 to 0.272 |
-| Delay from a 200 mV step | at most 500 ns | 141.5 to 146.1 ns |
+| Rising trip after trim | 108 to 132 mV | 123.2 to 126.7 mV |
+| Release-to-trip current ratio | 0.21 to 0.29 | 0.235 to 0.263 |
+| Delay from a 200 mV step | at most 500 ns | 141.0 to 146.7 ns |
 | OVP edges for a 60 mV step | 0 | 0 in every sample |
-| Trip at midscale before trim (reported) | none | 131.9 to 139.6 mV |
+| Trip at midscale before trim (reported) | none | 132.4 to 136.1 mV |
 
-The comparator's compared node TRIP rests one VSG of the clamp XFP above the decision stage's source, a few hundred millivolts above its threshold, so the overshoot current no longer has to swing TRIP and MID across most of the supply: the model's node charge is about 16 to 29 fC, where it was about 94 fC with a plain inverter. The step trip at 120 Ohm sits 12.6 / 11.3 / 6.3 mV above the trip at idle, where the overshoot lasts, and the production trim takes the code that centres the model's step trip and static trip on 120 mV: 13 at the three corners and 11 to 14 across the samples. The model's trip at codes 0, 16 and 31 is 83.6 / 133.8 / 180.1 mV at tt against 82.8 / 134.9 / 182.5 mV on the transistors. Its yield after trim over 10,000 draws of offset, temperature and supply is 100% within ±12 mV and 63 / 70 / 55% within ±6 mV, because the centred code puts the 120 Ohm step trip about 5 mV above 120 mV. The comparator's noise, a `.noise` estimate, is 0.32 / 0.33 / 0.30 mV rms at the rail. A trim run took 20 to 22 transients and 228 to 306 s on one core while the other benches of the run shared the machine's 8 cores, over the plan's 4 minutes in eight of its fourteen runs; the whole `.ci/run` took 28.2 minutes. The trip across temperature at typical process (a stretch row, 114 to 126 mV) is 124.6 to 126.3 mV, 0.3 mV over at 105 C.
+The comparator's compared node TRIP rests one VSG of the clamp XFP above the decision stage's source, a few hundred millivolts above its threshold, so the overshoot current no longer has to swing TRIP and MID across most of the supply: the model's node charge is about 16 to 30 fC, where it was about 94 fC with a plain inverter. The step trip at 120 Ohm sits 12.4 / 11.3 / 14.9 mV above the trip at idle, where the overshoot lasts and OVP trips near the static threshold, and the production trim takes the code that centres the model's step trip and static trip on 120 mV: 13 at the three corners and 12 to 14 across the samples at tt and at ff_hot. At idle CTRL rests 0.23 V above its 0.24 V clamp at ff_hot, so the zero's step at an overshoot near the trip stays above the clamp and FB is held while the comparator decides (`doc/failures/idle_trip_clamp_race.rst`). The model's trip at codes 0, 16 and 31 is 83.7 / 133.8 / 179.9 mV at tt against 82.8 / 134.6 / 182.1 mV on the transistors. Its yield after trim over 10,000 draws of offset, temperature and supply is 100% within ±12 mV and 65 / 71 / 60% within ±6 mV, because the centred code puts the 120 Ohm step trip about 5 mV above 120 mV. The comparator's noise, a `.noise` estimate, is 0.34 / 0.35 / 0.32 mV rms at the rail. A trim run took 20 to 22 transients and 166 to 224 s on one core while the other benches of the run shared the machine's 8 cores, within the plan's 4 minutes but over its 20 transients in five of its fourteen runs; the whole `.ci/run` took 22.9 minutes. The trip across temperature at typical process (a stretch row, 114 to 126 mV) is 124.6 to 126.3 mV, 0.3 mV over at 105 C.
 
-Six rows stay open in `signoff/pending`. FB's hold after a 200 mV step misses at 10 kOhm at ff_hot and at idle at tt and ff_hot: a hold of 2 us at idle needs CTRL to fall by the zero's step and a 2 us ramp, about 0.3 V at tt, and at ff_hot idle CTRL rests only 0.17 V above the clamp, which the output stage's sink needs (`doc/failures/light_load_trip.rst`). The loop at idle holds 50.9 to 52.3 deg against the specification's 55: three recorded attempts reached 55 deg but raised the step trip at idle at ff_hot out of its window (`doc/failures/idle_margin_55.rst`). The loop at idle with 47 nF holds 18.5 to 19.4 deg against 45 deg: between idle and 10 kOhm CTRL moves only 25 to 50 mV, so no zero that follows CTRL meets both loads, and three recorded attempts are in `doc/failures/idle_47n_margin.rst`. At 60 Ohm at ss_cold the bench power stage cannot carry 20 mA at 1.2 V from VIN = 1.62 V (the rail stays at 1.18 V with the follower gate at the supply), so the 60 Ohm margin and step trip have no figure there (`doc/failures/heavy_load_supply_range.rst`).
+Six rows stay open in `signoff/pending`. FB's hold after a 200 mV step misses at 10 kOhm and at idle at ff_hot (0.73 us and 0 us): a hold of 2 us needs CTRL to fall by the zero's step of a 200 mV overshoot and a 2 us ramp, about 0.4 V at ff_hot idle, where CTRL rests only 0.23 V above the clamp, which the output stage's sink needs (`doc/failures/light_load_trip.rst`). The loop at idle holds 50.9 to 52.3 deg against the specification's 55: three recorded attempts reached 55 deg but raised the step trip at idle at ff_hot out of its window while the clamp sat at 0.30 V (`doc/failures/idle_margin_55.rst`). The loop at idle with 47 nF holds 18.5 to 19.4 deg against 45 deg: between idle and 10 kOhm CTRL moves only 25 to 50 mV, so no zero that follows CTRL meets both loads, and three recorded attempts are in `doc/failures/idle_47n_margin.rst`. At 60 Ohm at ss_cold the bench power stage cannot carry 20 mA at 1.2 V from VIN = 1.62 V (the rail stays at 1.18 V with the follower gate at the supply), so the 60 Ohm margin and step trip have no figure there (`doc/failures/heavy_load_supply_range.rst`).
 
 ## Use
 
@@ -138,7 +139,7 @@ Run the tests (the two layouts, the unit tests, the rule script, then `signoff r
 
     .ci/run
 
-`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 28.2 minutes on 8 cores (CI run of 73218e9).
+`.ci/run` installs `make` and `patch` where they are missing, then the Python packages of `requirements.txt`, and runs `make test`. The layout scripts run under `$KLAYOUT_PYTHON`, else `$PYTHON_EXE`, else `python3`. The whole run took 22.9 minutes on 8 cores (CI run of 40d82c7).
 
 ## Layout
 
