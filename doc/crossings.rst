@@ -49,7 +49,7 @@ The crossings are:
 Results
 -------
 
-Every block bench ran and printed its figures at every crossing, in the run of revision 0ee4919.
+Every block bench ran and printed its figures at every crossing, in the run of revision ceb230c.
 No block stopped working, so no new row was needed.
 
 .. list-table::
@@ -112,16 +112,16 @@ No block stopped working, so no new row was needed.
      - 1.05
      - 1.02
    * - ``cmp_trip`` delay from a 3.33 uA step (ns)
-     - 94
-     - 103
+     - 95
+     - 104
      - 92
-     - 106
+     - 107
      - 97
      - 97
    * - ``cmp_static`` rising threshold at midscale (uA)
-     - 2.049
-     - 2.052
-     - 2.033
+     - 2.050
+     - 2.051
+     - 2.032
      - 2.065
      - 2.051
      - 2.051
