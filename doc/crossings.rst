@@ -49,7 +49,7 @@ The crossings are:
 Results
 -------
 
-Every block bench ran and printed its figures at every crossing, in the run of revision ceb230c.
+Every block bench ran and printed its figures at every crossing, in the run of revision 40d82c7.
 No block stopped working, so no new row was needed.
 
 .. list-table::

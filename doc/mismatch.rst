@@ -94,5 +94,5 @@ ff_hot at 27 C and 3.3 V, each by the production rule, and searches the step tri
 112.0 and 112.4 mV with codes 13, 14, 12, 13, 12 and 13, against 108 to 132 mV. Each sample's
 idle regulation is judged against its own rail at 120 Ohm, because the amplifier's and the
 divider's offsets move the rail by up to about 16 mV. The same bench outside CI, with
-``--corner tt`` and ``--corner ss_cold`` on revision ceb230c, read 110.7 to 114.0 mV and 110.8
+``--corner tt`` and ``--corner ss_cold`` on revision 40d82c7, read 110.7 to 114.0 mV and 110.8
 to 113.0 mV on six samples each.
