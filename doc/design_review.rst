@@ -183,7 +183,7 @@ the Python model says so; its parameters come from block runs of the same netlis
      - The follower gate runs out of room at ss_cold on a 200 mV undershoot.
      - minor
      - CTRL near 1.1 V at tt, so an undershoot lifts it by about 80 mV.
-     - ``function``: gate 0.71 V below VDD at ss_cold. FB is within 0.01 to 0.08 mV of its
+     - ``function``: gate 0.71 V below VDD at ss_cold. FB is within 0.005 to 0.08 mV of its
        value 1 us after the falling edge of the 200 mV step at the three corners.
    * - R2-1
      - Idle core (divider only, 47 nF): a 60 mV step winds CTRL down until M10 starves, and
